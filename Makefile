@@ -1,6 +1,6 @@
 # akamet build and verification
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -11,7 +11,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; s
 LEAVES := akamet_latch akamet_injarray akamet_stopdet akamet_seq akamet_tdc akamet_bias
 CELLS := akamet_core akamet_tdc akamet_bias akamet_seq
 
-.PHONY: all netlists sweep test signoff clean
+.PHONY: all deps netlists sweep test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -35,11 +35,18 @@ build/akamet_%.spice: build/xschem/akamet_%.spice
 build/akamet.spice: spice/akamet.spice
 	cp $< $@
 
-sweep: netlists
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+sweep: deps netlists
 	signoff sim signoff/akamet.toml sweep --corner tt | tee build/sweep.log
 	$(PYTHON) -m meas.plot_sweep build/sweep.log doc/sweep_tt.png
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
