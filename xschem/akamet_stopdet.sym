@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 120 {}
+T {@symname} -60 -40 0 0 0.3 0.3 {}
+T {@name} -100 -60 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+T {vss} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=q dir=in}
+T {q} -95 34 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=qb dir=in}
+T {qb} -95 54 0 0 0.2 0.2 {}
+L 4 100 80 120 80 {}
+B 5 117.5 77.5 122.5 82.5 {name=bit dir=out}
+T {bit} 95 74 0 1 0.2 0.2 {}
+L 4 100 100 120 100 {}
+B 5 117.5 97.5 122.5 102.5 {name=stop dir=out}
+T {stop} 95 94 0 1 0.2 0.2 {}
