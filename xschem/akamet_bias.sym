@@ -1,0 +1,24 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 80 {}
+T {@symname} -80 -40 0 0 0.3 0.3 {}
+T {@name} -80 -60 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+L 4 -120 0 -100 0 {}
+T {vdd} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+L 4 -120 20 -100 20 {}
+T {vss} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=nbias dir=out}
+L 4 -120 40 -100 40 {}
+T {nbias} -95 34 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=pbias dir=out}
+L 4 -120 60 -100 60 {}
+T {pbias} -95 54 0 0 0.15 0.15 {}
