@@ -101,3 +101,45 @@ First review
        alarm.
      - A supply step in the model bench, and once on the whole circuit at tt as a recorded make target. Not built
        yet.
+
+Second review
+-------------
+
+A second reading of the plan, again without simulation, found three more cases. Cases 1 and 2 concern parts that are
+not built yet, so their rule is written into the open items of the model and of akamet_ctrl. Case 3 is measured on
+the schematic now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - At tt with tau 300 ps and 400 uV of noise, the 40% threshold sits at 58 codes. A threshold frozen within two
+       codes of that value cannot follow tau: if tau falls 10% after lock only 22% of events are kept and alarm stops
+       a balanced latch, and if tau rises 20% 92% are kept and grading has in effect ended. A model whose supply step
+       scales only the LSB cannot show either.
+     - high
+     - The percentile tracker follows t_d without a limit after lock. The imbalance alarm comes from the t_d
+       difference between the probes, and tau and the TDC step follow supply and temperature in the model.
+     - Not built yet: listed under the model and akamet_ctrl in the pending list.
+   * - S2
+     - A push of one noise sigma after lock cuts the kept fraction to 25%, and the threshold's two codes of freedom
+       widen the window back to 40%, so alarm stays low while the released bits carry about 18% bias. The 1 mV push
+       of the planned bench is caught, so the bench passes.
+     - high
+     - Alarm on the t_d difference between c + 8 and c - 8, which a one-sigma push moves by about one tau against
+       0.25 tau of noise a set. The model bench pushes one sigma at every corner.
+     - Not built yet: listed under akamet_ctrl and the model in the pending list.
+   * - S3
+     - Ones and zeros are timed by different stop detectors. A 25 mV threshold shift where the node slews 0.25 V per
+       tau reads zeros 0.1 tau longer, which gives 2.5% bias at perfect balance with one t_d threshold.
+     - medium
+     - Both polarities go through one symmetric stop gate (a NOR whose pmos stacks stand in both orders), and the
+       resolve bench measures t_d for both at equal imbalance. The model is to take a Kf for each polarity.
+     - Row polarity_skew (at most 0.04 tau, about 1% of graded bias) at every corner on the nominal schematic. The
+       spread over mismatch samples and the model's two Kf are not built yet.

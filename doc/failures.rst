@@ -37,9 +37,55 @@ Control loop vectors lost between transients
    In the bench decks, ngspice dropped loop vectors after each tran, and ``meas`` on a differential node failed.
    Loop state is kept in the const plot, and differences are formed as vectors before the measure.
 
+akamet_tdc
+----------
+
+Bias drained by the freeze
+   Freezing the ring by pulling its starving gates to the rails took charge from nbias and pbias each event, and the
+   bias branch of about 190 nA needs about 75 ns to recover. Over successive events the ring slowed and stopped (codes
+   6, 2, 0). The starving gates now stay on their bias lines, and a switch on each ring rail freezes the ring.
+
+Fine step of 110 ps at slow
+   A mostly starved ring spread about 3.5 to 1 over the corners, because at ss, -40 C and 1.08 V both thresholds
+   together nearly equal VDD and starved edges slow down sharply. The starving is now one shared device per rail
+   with a small share of the step, and the ring devices are 0.16 um long. A ring-only deck gives 67 ps at slow,
+   44 ps at tt and 34 ps at fast. A ring that is half starved, as first planned, widens the spread at these corners.
+
+Frozen ring overruns the stop
+   The rail switches open 0.2 to 0.3 ns after stop, and the charge left on the shared rails keeps the ring running
+   for 11 to 20 steps. The codes stay monotonic, with a fixed offset. This is open: faster freeze drivers or a switch
+   in every stage would remove it.
+
+Slow tdc bench
+   The cell holds 34 kit flops, about 1000 devices, and each time point at slow costs about 0.23 s. The 32-lap range
+   event alone takes over 8 minutes there. The bench has a one-hour limit, and a lighter counter is open.
+
 akamet_bias
 -----------
 
 Start-up kick held on at slow
    The first start-up circuit kept its kick device on at ss and -40 C, so the reference current at slow was higher
    than at tt. The kick sensor is now a copy of the reference device, with an 80 um long pull-up.
+
+Whole circuit
+-------------
+
+Bisection read every bit as one
+   In an ngspice control block, ``>`` in a ``let`` line is output redirection, so every comparison was true and the
+   turn was never resolved. The decks use ``gt``, ``lt``, ``ge``, ``le`` and ``eq``.
+
+Results lost in loops
+   ``r_$name[i]`` indexes a list variable, so the result vectors collapsed to single values. The decks write
+   ``r_{$name}[i]``, and write tables from a new plot with an event scale.
+
+Power bench stopped at clock edges
+   ngspice stopped with "timestep too small" at the clock edges when the clock came from a kit buffer. The clock is
+   now a source with 1 kohm and 100 ps edges, with maximum steps of 1 and 2 ns.
+
+Sweep over its time limit
+   Each whole-circuit event costs about 90 s, for about 2300 transistors. The sweep uses KLU, reltol 1e-4 (within
+   1 uV of 1e-5 at codes 506 and 507), ends each run at 52.5 ns, and has a one-hour limit.
+
+Misdecoded event near the turn
+   With the first TDC, code 504 read 3 steps where about 59 were expected: the registers loaded while counter A
+   was still rippling. The TDC has since been rebuilt, and the sweep's own check for such jumps is open.

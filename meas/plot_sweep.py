@@ -20,7 +20,7 @@ def table_path(log_text, root=Path(".")):
     return root / folder.group(1) / "sweep" / corner.group(1) / "sweep.dat", corner.group(1)
 
 
-def plot(codes, bits, td, turn, corner, path):
+def plot(codes, bits, td, turn, corner, path, source):
     order = np.argsort(codes)
     codes, bits, td = codes[order], bits[order], td[order]
     figure, (whole, near) = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
@@ -36,22 +36,27 @@ def plot(codes, bits, td, turn, corner, path):
     near.set_xlim(turn - 4, turn + 4)
     whole.set_ylabel("decoded t_d code (steps)")
     whole.legend(loc="upper left")
-    figure.suptitle(f"whole-circuit trim sweep at {corner}")
+    figure.suptitle(f"whole-circuit trim sweep at {corner}, schematic\n{source}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
 
 
 def main():
     if len(sys.argv) != 3:
-        raise MeasurementError("usage: python3 -m meas.plot_sweep SWEEP_LOG PNG")
-    log, png = Path(sys.argv[1]), Path(sys.argv[2])
-    if not log.is_file():
-        raise MeasurementError(f"{log}: missing")
-    table, corner = table_path(log.read_text())
+        raise MeasurementError("usage: python3 -m meas.plot_sweep SWEEP_LOG|SWEEP_DAT PNG")
+    given, png = Path(sys.argv[1]), Path(sys.argv[2])
+    if not given.is_file():
+        raise MeasurementError(f"{given}: missing")
+
+    # a sweep table straight from a run folder, or the log of signoff sim
+    if given.suffix == ".dat":
+        table, corner = given, given.parent.name
+    else:
+        table, corner = table_path(given.read_text())
     codes, bits, td = decode_events(read_events(table))
     turn, _ = sweep_figures(codes, bits, td)
     png.parent.mkdir(parents=True, exist_ok=True)
-    plot(codes, bits, td, turn, corner, png)
+    plot(codes, bits, td, turn, corner, png, f"run {table.parent}")
 
 
 if __name__ == "__main__":
