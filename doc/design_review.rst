@@ -47,8 +47,10 @@ First review
      - medium
      - Two lap counters half a lap apart. The decoder takes the count whose clock edge lies farthest from the frozen
        phase.
-     - The tdc bench steps the stop across two laps in steps of a few picoseconds. Rows tdc_monotonic and
-       tdc_jump hold the decoded code monotonic with no jump above 2 steps.
+     - The tdc bench steps the stop across counter A's first edge in steps of a fifth of a fine step. Rows
+       tdc_monotonic and tdc_jump hold the decoded code monotonic with no jump above 2 steps. The whole-circuit
+       sweep still found one misread at a three-stage carry (the registers load before the ripple settles), which
+       stays open in the pending list.
    * - R5
      - A DAC top plate reset to mid-rail rises to 0.94 VDD above it when the bottom plates switch, so a pmos reset
        switch leaks and drains the injected charge.

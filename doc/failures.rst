@@ -87,5 +87,8 @@ Sweep over its time limit
    1 uV of 1e-5 at codes 506 and 507), ends each run at 52.5 ns, and has a one-hour limit.
 
 Misdecoded event near the turn
-   With the first TDC, code 504 read 3 steps where about 59 were expected: the registers loaded while counter A
-   was still rippling. The TDC has since been rebuilt, and the sweep's own check for such jumps is open.
+   Code 504 of the tt sweep reads 3 steps where its neighbours give about 59: counter A reads 0 while counter B
+   reads 4, with the ring frozen 3 steps past counter A's edge. The output registers loaded while the carry from 3
+   to 4 still rippled through counter A, because the load delay of two delay cells is shorter than the ring's
+   overrun after stop plus a three-stage ripple. This is open. The fix is a longer load delay (with the tdc bench's
+   event timing to match) and a stop sweep across a multi-stage carry in the tdc bench.
