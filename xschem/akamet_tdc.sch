@@ -419,91 +419,109 @@ C {lab_pin.sym} 1820 530 0 0 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 500 0 0 {name=l276 sig_type=std_logic lab=vss}
 T {minimum: light ring load} 1840 540 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 700 0 0 {name=xpd1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: phase tap, light ring load} 220 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 700 0 0 {name=l277 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 340 700 0 0 {name=l278 sig_type=std_logic lab=pd1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 700 0 0 {name=xpd3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: phase tap, light ring load} 820 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 700 0 0 {name=l279 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 940 700 0 0 {name=l280 sig_type=std_logic lab=pd3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 700 0 0 {name=xpd5 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: phase tap, light ring load} 1420 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1460 700 0 0 {name=l281 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1540 700 0 0 {name=l282 sig_type=std_logic lab=pd5}
 T {lap counters, b half a lap after a} 0 850 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 700 0 0 {name=xca VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: counter a clock from node 6} 2120 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2160 700 0 0 {name=l283 sig_type=std_logic lab=tap6}
 C {lab_pin.sym} 2240 700 0 0 {name=l284 sig_type=std_logic lab=clka}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 700 0 0 {name=xcb VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: counter b clock, half a lap later} 2320 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2360 700 0 0 {name=l285 sig_type=std_logic lab=clka}
 C {lab_pin.sym} 2440 700 0 0 {name=l286 sig_type=std_logic lab=clkb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2600 700 0 0 {name=xcr VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: clear polarity} 2520 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2560 700 0 0 {name=l287 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2640 700 0 0 {name=l288 sig_type=std_logic lab=count_b}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1000 0 0 {name=xca0 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: toggles at 1.6 GHz at tt} -80 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} -90 980 0 0 {name=l289 sig_type=std_logic lab=clka}
 C {lab_pin.sym} -90 1000 0 0 {name=l290 sig_type=std_logic lab=a0n}
 C {lab_pin.sym} -90 1020 0 0 {name=l291 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 90 980 0 0 {name=l292 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 90 1000 0 0 {name=l293 sig_type=std_logic lab=a0n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 1000 0 0 {name=xca1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 220 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 210 980 0 0 {name=l294 sig_type=std_logic lab=a0n}
 C {lab_pin.sym} 210 1000 0 0 {name=l295 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 210 1020 0 0 {name=l296 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 390 980 0 0 {name=l297 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 390 1000 0 0 {name=l298 sig_type=std_logic lab=a1n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 1000 0 0 {name=xca2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 520 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 510 980 0 0 {name=l299 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 510 1000 0 0 {name=l300 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 510 1020 0 0 {name=l301 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 690 980 0 0 {name=l302 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 690 1000 0 0 {name=l303 sig_type=std_logic lab=a2n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 1000 0 0 {name=xca3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 820 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 810 980 0 0 {name=l304 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 810 1000 0 0 {name=l305 sig_type=std_logic lab=a3n}
 C {lab_pin.sym} 810 1020 0 0 {name=l306 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 990 980 0 0 {name=l307 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 990 1000 0 0 {name=l308 sig_type=std_logic lab=a3n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1000 0 0 {name=xca4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 1120 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1110 980 0 0 {name=l309 sig_type=std_logic lab=a3n}
 C {lab_pin.sym} 1110 1000 0 0 {name=l310 sig_type=std_logic lab=a4n}
 C {lab_pin.sym} 1110 1020 0 0 {name=l311 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 1290 980 0 0 {name=l312 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1290 1000 0 0 {name=l313 sig_type=std_logic lab=a4n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 1000 0 0 {name=xca5 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 1420 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1410 980 0 0 {name=l314 sig_type=std_logic lab=a4n}
 C {lab_pin.sym} 1410 1000 0 0 {name=l315 sig_type=std_logic lab=a5n}
 C {lab_pin.sym} 1410 1020 0 0 {name=l316 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 1590 980 0 0 {name=l317 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1590 1000 0 0 {name=l318 sig_type=std_logic lab=a5n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1200 0 0 {name=xcb0 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: toggles at 1.6 GHz at tt} -80 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} -90 1180 0 0 {name=l319 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -90 1200 0 0 {name=l320 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} -90 1220 0 0 {name=l321 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 90 1180 0 0 {name=l322 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 90 1200 0 0 {name=l323 sig_type=std_logic lab=b0n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 1200 0 0 {name=xcb1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 220 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 210 1180 0 0 {name=l324 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} 210 1200 0 0 {name=l325 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 210 1220 0 0 {name=l326 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 390 1180 0 0 {name=l327 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 390 1200 0 0 {name=l328 sig_type=std_logic lab=b1n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 1200 0 0 {name=xcb2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 520 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 510 1180 0 0 {name=l329 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 510 1200 0 0 {name=l330 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 510 1220 0 0 {name=l331 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 690 1180 0 0 {name=l332 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 690 1200 0 0 {name=l333 sig_type=std_logic lab=b2n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 1200 0 0 {name=xcb3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 820 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 810 1180 0 0 {name=l334 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 810 1200 0 0 {name=l335 sig_type=std_logic lab=b3n}
 C {lab_pin.sym} 810 1220 0 0 {name=l336 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 990 1180 0 0 {name=l337 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 990 1200 0 0 {name=l338 sig_type=std_logic lab=b3n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1200 0 0 {name=xcb4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 1120 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1110 1180 0 0 {name=l339 sig_type=std_logic lab=b3n}
 C {lab_pin.sym} 1110 1200 0 0 {name=l340 sig_type=std_logic lab=b4n}
 C {lab_pin.sym} 1110 1220 0 0 {name=l341 sig_type=std_logic lab=count_b}
 C {lab_pin.sym} 1290 1180 0 0 {name=l342 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 1290 1200 0 0 {name=l343 sig_type=std_logic lab=b4n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 1200 0 0 {name=xcb5 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: ripple stage} 1420 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1410 1180 0 0 {name=l344 sig_type=std_logic lab=b4n}
 C {lab_pin.sym} 1410 1200 0 0 {name=l345 sig_type=std_logic lab=b5n}
 C {lab_pin.sym} 1410 1220 0 0 {name=l346 sig_type=std_logic lab=count_b}
@@ -511,6 +529,7 @@ C {lab_pin.sym} 1590 1180 0 0 {name=l347 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 1590 1200 0 0 {name=l348 sig_type=std_logic lab=b5n}
 T {output registers, loaded after the counters settle} 0 1450 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 2000 1000 0 0 {name=xclr VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: clear only while clk and start low} 1920 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 980 0 0 {name=l349 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1940 1020 0 0 {name=l350 sig_type=std_logic lab=start}
 C {lab_pin.sym} 2060 1000 0 0 {name=l351 sig_type=std_logic lab=clear_b}
@@ -519,6 +538,7 @@ C {lab_pin.sym} 2160 1200 0 0 {name=l352 sig_type=std_logic lab=freeze}
 C {lab_pin.sym} 2240 1200 0 0 {name=l353 sig_type=std_logic lab=late0}
 T {longer than ripple at slow} 2160 1240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2400 1200 0 0 {name=xdl1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {second delay stage} 2320 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2360 1200 0 0 {name=l354 sig_type=std_logic lab=late0}
 C {lab_pin.sym} 2440 1200 0 0 {name=l355 sig_type=std_logic lab=late1}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} 2600 1200 0 0 {name=xld VDD=vdd VSS=vss prefix=sg13g2_}
@@ -526,132 +546,154 @@ C {lab_pin.sym} 2560 1200 0 0 {name=l356 sig_type=std_logic lab=late1}
 C {lab_pin.sym} 2640 1200 0 0 {name=l357 sig_type=std_logic lab=load}
 T {22 clock loads} 2560 1240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1600 0 0 {name=xr_phase0 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} -80 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} -90 1580 0 0 {name=l358 sig_type=std_logic lab=load}
 C {lab_pin.sym} -90 1600 0 0 {name=l359 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} -90 1620 0 0 {name=l360 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 90 1580 0 0 {name=l361 sig_type=std_logic lab=phase0}
 C {lab_pin.sym} 90 1600 0 0 {name=l362 sig_type=std_logic lab=phase0_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 1600 0 0 {name=xr_phase1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 220 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 210 1580 0 0 {name=l363 sig_type=std_logic lab=load}
 C {lab_pin.sym} 210 1600 0 0 {name=l364 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 210 1620 0 0 {name=l365 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 390 1580 0 0 {name=l366 sig_type=std_logic lab=phase1}
 C {lab_pin.sym} 390 1600 0 0 {name=l367 sig_type=std_logic lab=phase1_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 1600 0 0 {name=xr_phase2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 520 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 510 1580 0 0 {name=l368 sig_type=std_logic lab=load}
 C {lab_pin.sym} 510 1600 0 0 {name=l369 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 510 1620 0 0 {name=l370 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 690 1580 0 0 {name=l371 sig_type=std_logic lab=phase2}
 C {lab_pin.sym} 690 1600 0 0 {name=l372 sig_type=std_logic lab=phase2_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 1600 0 0 {name=xr_phase3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 820 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 810 1580 0 0 {name=l373 sig_type=std_logic lab=load}
 C {lab_pin.sym} 810 1600 0 0 {name=l374 sig_type=std_logic lab=pd3}
 C {lab_pin.sym} 810 1620 0 0 {name=l375 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 990 1580 0 0 {name=l376 sig_type=std_logic lab=phase3}
 C {lab_pin.sym} 990 1600 0 0 {name=l377 sig_type=std_logic lab=phase3_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1600 0 0 {name=xr_phase4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1120 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1110 1580 0 0 {name=l378 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1110 1600 0 0 {name=l379 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} 1110 1620 0 0 {name=l380 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1290 1580 0 0 {name=l381 sig_type=std_logic lab=phase4}
 C {lab_pin.sym} 1290 1600 0 0 {name=l382 sig_type=std_logic lab=phase4_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 1600 0 0 {name=xr_phase5 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1420 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1410 1580 0 0 {name=l383 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1410 1600 0 0 {name=l384 sig_type=std_logic lab=pd5}
 C {lab_pin.sym} 1410 1620 0 0 {name=l385 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1590 1580 0 0 {name=l386 sig_type=std_logic lab=phase5}
 C {lab_pin.sym} 1590 1600 0 0 {name=l387 sig_type=std_logic lab=phase5_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1800 1600 0 0 {name=xr_phase6 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1720 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1710 1580 0 0 {name=l388 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1710 1600 0 0 {name=l389 sig_type=std_logic lab=tap6}
 C {lab_pin.sym} 1710 1620 0 0 {name=l390 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1890 1580 0 0 {name=l391 sig_type=std_logic lab=phase6}
 C {lab_pin.sym} 1890 1600 0 0 {name=l392 sig_type=std_logic lab=phase6_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 1600 0 0 {name=xr_laps_a0 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 2020 1650 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2010 1580 0 0 {name=l393 sig_type=std_logic lab=load}
 C {lab_pin.sym} 2010 1600 0 0 {name=l394 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 2010 1620 0 0 {name=l395 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 2190 1580 0 0 {name=l396 sig_type=std_logic lab=laps_a0}
 C {lab_pin.sym} 2190 1600 0 0 {name=l397 sig_type=std_logic lab=laps_a0_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1800 0 0 {name=xr_laps_a1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} -80 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} -90 1780 0 0 {name=l398 sig_type=std_logic lab=load}
 C {lab_pin.sym} -90 1800 0 0 {name=l399 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -90 1820 0 0 {name=l400 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 90 1780 0 0 {name=l401 sig_type=std_logic lab=laps_a1}
 C {lab_pin.sym} 90 1800 0 0 {name=l402 sig_type=std_logic lab=laps_a1_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 1800 0 0 {name=xr_laps_a2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 220 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 210 1780 0 0 {name=l403 sig_type=std_logic lab=load}
 C {lab_pin.sym} 210 1800 0 0 {name=l404 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 210 1820 0 0 {name=l405 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 390 1780 0 0 {name=l406 sig_type=std_logic lab=laps_a2}
 C {lab_pin.sym} 390 1800 0 0 {name=l407 sig_type=std_logic lab=laps_a2_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 1800 0 0 {name=xr_laps_a3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 520 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 510 1780 0 0 {name=l408 sig_type=std_logic lab=load}
 C {lab_pin.sym} 510 1800 0 0 {name=l409 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 510 1820 0 0 {name=l410 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 690 1780 0 0 {name=l411 sig_type=std_logic lab=laps_a3}
 C {lab_pin.sym} 690 1800 0 0 {name=l412 sig_type=std_logic lab=laps_a3_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 1800 0 0 {name=xr_laps_a4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 820 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 810 1780 0 0 {name=l413 sig_type=std_logic lab=load}
 C {lab_pin.sym} 810 1800 0 0 {name=l414 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 810 1820 0 0 {name=l415 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 990 1780 0 0 {name=l416 sig_type=std_logic lab=laps_a4}
 C {lab_pin.sym} 990 1800 0 0 {name=l417 sig_type=std_logic lab=laps_a4_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 1800 0 0 {name=xr_laps_a5 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1120 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1110 1780 0 0 {name=l418 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1110 1800 0 0 {name=l419 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1110 1820 0 0 {name=l420 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1290 1780 0 0 {name=l421 sig_type=std_logic lab=laps_a5}
 C {lab_pin.sym} 1290 1800 0 0 {name=l422 sig_type=std_logic lab=laps_a5_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 1800 0 0 {name=xr_laps_b0 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1420 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1410 1780 0 0 {name=l423 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1410 1800 0 0 {name=l424 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 1410 1820 0 0 {name=l425 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1590 1780 0 0 {name=l426 sig_type=std_logic lab=laps_b0}
 C {lab_pin.sym} 1590 1800 0 0 {name=l427 sig_type=std_logic lab=laps_b0_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1800 1800 0 0 {name=xr_laps_b1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1720 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1710 1780 0 0 {name=l428 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1710 1800 0 0 {name=l429 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1710 1820 0 0 {name=l430 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1890 1780 0 0 {name=l431 sig_type=std_logic lab=laps_b1}
 C {lab_pin.sym} 1890 1800 0 0 {name=l432 sig_type=std_logic lab=laps_b1_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 1800 0 0 {name=xr_laps_b2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 2020 1850 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2010 1780 0 0 {name=l433 sig_type=std_logic lab=load}
 C {lab_pin.sym} 2010 1800 0 0 {name=l434 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2010 1820 0 0 {name=l435 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 2190 1780 0 0 {name=l436 sig_type=std_logic lab=laps_b2}
 C {lab_pin.sym} 2190 1800 0 0 {name=l437 sig_type=std_logic lab=laps_b2_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 2000 0 0 {name=xr_laps_b3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} -80 2050 0 0 0.15 0.15 {}
 C {lab_pin.sym} -90 1980 0 0 {name=l438 sig_type=std_logic lab=load}
 C {lab_pin.sym} -90 2000 0 0 {name=l439 sig_type=std_logic lab=b3}
 C {lab_pin.sym} -90 2020 0 0 {name=l440 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 90 1980 0 0 {name=l441 sig_type=std_logic lab=laps_b3}
 C {lab_pin.sym} 90 2000 0 0 {name=l442 sig_type=std_logic lab=laps_b3_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 2000 0 0 {name=xr_laps_b4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 220 2050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 210 1980 0 0 {name=l443 sig_type=std_logic lab=load}
 C {lab_pin.sym} 210 2000 0 0 {name=l444 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 210 2020 0 0 {name=l445 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 390 1980 0 0 {name=l446 sig_type=std_logic lab=laps_b4}
 C {lab_pin.sym} 390 2000 0 0 {name=l447 sig_type=std_logic lab=laps_b4_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 2000 0 0 {name=xr_laps_b5 VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 520 2050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 510 1980 0 0 {name=l448 sig_type=std_logic lab=load}
 C {lab_pin.sym} 510 2000 0 0 {name=l449 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 510 2020 0 0 {name=l450 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 690 1980 0 0 {name=l451 sig_type=std_logic lab=laps_b5}
 C {lab_pin.sym} 690 2000 0 0 {name=l452 sig_type=std_logic lab=laps_b5_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 2000 0 0 {name=xr_ovf VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 820 2050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 810 1980 0 0 {name=l453 sig_type=std_logic lab=load}
 C {lab_pin.sym} 810 2000 0 0 {name=l454 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 810 2020 0 0 {name=l455 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 990 1980 0 0 {name=l456 sig_type=std_logic lab=ovf}
 C {lab_pin.sym} 990 2000 0 0 {name=l457 sig_type=std_logic lab=ovf_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 2000 0 0 {name=xr_done VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1120 2050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1110 1980 0 0 {name=l458 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1110 2000 0 0 {name=l459 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1110 2020 0 0 {name=l460 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1290 1980 0 0 {name=l461 sig_type=std_logic lab=done}
 C {lab_pin.sym} 1290 2000 0 0 {name=l462 sig_type=std_logic lab=done_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 2000 0 0 {name=xr_bit_q VDD=vdd VSS=vss prefix=sg13g2_}
+T {x1: static data at load} 1420 2050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1410 1980 0 0 {name=l463 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1410 2000 0 0 {name=l464 sig_type=std_logic lab=bit}
 C {lab_pin.sym} 1410 2020 0 0 {name=l465 sig_type=std_logic lab=clear_b}
