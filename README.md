@@ -82,6 +82,27 @@ One event of the tt sweep (code 504) decodes to 3 steps where its neighbours giv
 can load while a long carry still ripples through the lap counter. The same cause makes the lap-boundary rows miss at
 slow. It is listed as open.
 
+Design notes
+------------
+
+The fixed MIM load on q and qb is 6 fF, not the 30 fF first planned. The latch gates, junctions and stop detectors
+already bring each node to about 52 fF at the inj instant (the value the LSB of 42 uV implies), which holds the noise
+and offset rows together. The latch pmos (5/0.4 um) is the better-matched device and carries more of the gain, and the
+nmos is 4/1 um.
+
+Each stop detector is a skewed inverter whose weak device returns to the other latch node rather than to a rail, so
+it draws no current while the latch is equalized and still swings fully. Stop is formed by a NOR whose pmos stacks
+stand in both orders, so ones and zeros see the same delay.
+
+The ring is starved by one shared device on each rail, with a small share of the step, and frozen by a switch on
+each rail, so its starving gates never leave nbias and pbias. It runs on for 11 to 20 steps after stop before the
+rails are cut, which adds a fixed offset to every code. pbias sits near 0.07 V because its 150 nm by 40 um diode
+cannot carry its current, so the pmos starving device is fully on and nbias alone sets the starving.
+
+The sweep bench runs each event from the operating point with clk low for 40 ns rather than at 1 MHz, because the
+keeper holds the reset node and the output registers hold until the next falling edge, so the idle time would only
+cost simulation time. The power bench runs eight events at 1 MHz.
+
 Ports
 -----
 
