@@ -164,6 +164,26 @@ def test_plot_writes_png(tmp_path):
     assert png.read_bytes()[:4] == b"\x89PNG"
 
 
+def test_plot_reads_a_table_directly(tmp_path):
+    run = tmp_path / "fast"
+    run.mkdir()
+    table = run / "sweep.dat"
+    table.write_bytes((CASES / "sweep_turn345_peak344.dat").read_bytes())
+    png = tmp_path / "sweep.png"
+    result = subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(table), str(png)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert png.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_plot_of_a_bad_table_fails(tmp_path):
+    table = tmp_path / "sweep.dat"
+    table.write_text("0 1 2\n")
+    result = subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(table), str(tmp_path / "sweep.png")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
 def test_plot_without_log_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(tmp_path / "none.log"),
                              str(tmp_path / "sweep.png")], cwd=ROOT, capture_output=True, text=True)
