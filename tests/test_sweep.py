@@ -158,10 +158,14 @@ def test_plot_writes_png(tmp_path):
     log = tmp_path / "sweep.log"
     log.write_text(f"sweep tt: turn_code=345\nruns in {tmp_path / 'run'}\n")
     png = tmp_path / "sweep.png"
-    result = subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(log), str(png)], cwd=ROOT,
-                            capture_output=True, text=True)
+    result = run_plot(log, png)
     assert result.returncode == 0, result.stderr
     assert png.read_bytes()[:4] == b"\x89PNG"
+
+
+def run_plot(source, png):
+    return subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(source), str(png)], cwd=ROOT,
+                          capture_output=True, text=True)
 
 
 def test_plot_reads_a_table_directly(tmp_path):
@@ -170,8 +174,7 @@ def test_plot_reads_a_table_directly(tmp_path):
     table = run / "sweep.dat"
     table.write_bytes((CASES / "sweep_turn345_peak344.dat").read_bytes())
     png = tmp_path / "sweep.png"
-    result = subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(table), str(png)], cwd=ROOT,
-                            capture_output=True, text=True)
+    result = run_plot(table, png)
     assert result.returncode == 0, result.stderr
     assert png.read_bytes()[:4] == b"\x89PNG"
 
@@ -179,12 +182,8 @@ def test_plot_reads_a_table_directly(tmp_path):
 def test_plot_of_a_bad_table_fails(tmp_path):
     table = tmp_path / "sweep.dat"
     table.write_text("0 1 2\n")
-    result = subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(table), str(tmp_path / "sweep.png")],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
+    assert run_plot(table, tmp_path / "sweep.png").returncode != 0
 
 
 def test_plot_without_log_fails(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "meas.plot_sweep", str(tmp_path / "none.log"),
-                             str(tmp_path / "sweep.png")], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
+    assert run_plot(tmp_path / "none.log", tmp_path / "sweep.png").returncode != 0
