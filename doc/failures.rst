@@ -67,6 +67,13 @@ Start-up kick held on at slow
    The first start-up circuit kept its kick device on at ss and -40 C, so the reference current at slow was higher
    than at tt. The kick sensor is now a copy of the reference device, with an 80 um long pull-up.
 
+akamet_seq
+----------
+
+Oversized trim drivers
+   The trim gating was first sized to drive the array's bottom plates, which the core already buffers itself. Each
+   trim bit is now gated by one and2_1 cell.
+
 Whole circuit
 -------------
 
