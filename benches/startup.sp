@@ -1,11 +1,10 @@
 akamet_bias: start-up after a supply ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
-xbias vdd 0 nbias pbias akamet_bias
+xbias vdd 0 nbias akamet_bias
 
-* ring load: the two starving devices, gates on the bias lines
-xln 0 nbias 0 0 sg13_lv_nmos w=96u l=0.5u as=32.64p ad=32.64p ps=192.7u pd=192.7u
-xlp vdd pbias vdd vdd sg13_lv_pmos w=64u l=0.13u as=21.76p ad=21.76p ps=128.7u pd=128.7u
+* ring load: the starving device of akamet_tdc, gate on nbias
+xln 0 nbias 0 0 sg13_lv_nmos w=155u l=1u ng=620 as=26.44p ad=26.35p ps=367u pd=365.8u
 
 * copy of the reference branch, drain held near the diode's level
 xcopy copy xbias.mirror vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

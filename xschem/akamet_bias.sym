@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 80 {}
+B 4 -100 -20 100 60 {}
 T {@symname} -80 -40 0 0 0.3 0.3 {}
 T {@name} -80 -60 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
@@ -19,6 +19,3 @@ T {vss} -95 14 0 0 0.15 0.15 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=nbias dir=out}
 L 4 -120 40 -100 40 {}
 T {nbias} -95 34 0 0 0.15 0.15 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=pbias dir=out}
-L 4 -120 60 -100 60 {}
-T {pbias} -95 54 0 0 0.15 0.15 {}
