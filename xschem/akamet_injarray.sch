@@ -372,23 +372,11 @@ C {sg13g2_pr/cap_cmim.sym} 300 3040 0 0 {name=CHT model=cap_cmim w=2.29e-6 l=2.2
 C {lab_pin.sym} 300 3010 2 0 {name=p175 sig_type=std_logic lab=half}
 C {lab_pin.sym} 300 3070 2 0 {name=p176 sig_type=std_logic lab=vss}
 T {8.2 fF: dummy scaled as the dac} 340 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 3040 0 0 {name=CCQ model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 3040 0 0 {name=CCQ model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 3010 2 0 {name=p177 sig_type=std_logic lab=q}
 C {lab_pin.sym} 620 3070 2 0 {name=p178 sig_type=std_logic lab=dac}
-T {minimum cmim: lsb near 42 uv} 660 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 3040 0 0 {name=CCQB model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {smallest cmim over the 1.3 um2 area rule: lsb near 38 uv} 660 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 3040 0 0 {name=CCQB model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 3010 2 0 {name=p179 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 940 3070 2 0 {name=p180 sig_type=std_logic lab=half}
-T {minimum cmim: lsb near 42 uv, dummy side} 980 3080 0 0 0.2 0.2 {}
-C {capa.sym} 1260 3040 0 0 {name=CwDAC m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1260 3010 2 0 {name=p181 sig_type=std_logic lab=dac}
-C {lab_pin.sym} 1260 3070 2 0 {name=p182 sig_type=std_logic lab=vss}
-T {wire estimate} 1300 3080 0 0 0.2 0.2 {}
-C {capa.sym} 1580 3040 0 0 {name=CwLSB m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1580 3010 2 0 {name=p183 sig_type=std_logic lab=lsb}
-C {lab_pin.sym} 1580 3070 2 0 {name=p184 sig_type=std_logic lab=vss}
-T {wire estimate} 1620 3080 0 0 0.2 0.2 {}
-C {capa.sym} 1900 3040 0 0 {name=CwHALF m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 3010 2 0 {name=p185 sig_type=std_logic lab=half}
-C {lab_pin.sym} 1900 3070 2 0 {name=p186 sig_type=std_logic lab=vss}
-T {wire estimate} 1940 3080 0 0 0.2 0.2 {}
+T {as ccq, dummy side} 980 3080 0 0 0.2 0.2 {}

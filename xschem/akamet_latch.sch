@@ -164,11 +164,3 @@ C {sg13g2_pr/cap_cmim.sym} 620 180 0 0 {name=CLQB model=cap_cmim w=2e-6 l=2e-6 m
 C {lab_pin.sym} 620 150 2 0 {name=p75 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 620 210 2 0 {name=p76 sig_type=std_logic lab=vss}
 T {6 fF: node near 52 fF at inj} 660 220 0 0 0.2 0.2 {}
-C {capa.sym} 940 180 0 0 {name=CwQ m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 940 150 2 0 {name=p77 sig_type=std_logic lab=q}
-C {lab_pin.sym} 940 210 2 0 {name=p78 sig_type=std_logic lab=vss}
-T {wire estimate} 980 220 0 0 0.2 0.2 {}
-C {capa.sym} 1260 180 0 0 {name=CwQB m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1260 150 2 0 {name=p79 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1260 210 2 0 {name=p80 sig_type=std_logic lab=vss}
-T {wire estimate} 1300 220 0 0 0.2 0.2 {}
