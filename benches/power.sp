@@ -3,9 +3,12 @@ akamet supply power at a 1 MHz event clock, whole circuit on transistors
 .csparam supply={vdd}
 .options method=gear reltol=1e-4 klu
 
-* the macro has its own supply so that the bench cells stay out of the figure
+* each block of the macro has its own supply, so that the bench cells stay out of the figure
 vdd vdd 0 {vdd}
-vmacro vmacro 0 {vdd}
+vseq vdd_seq 0 {vdd}
+vcore vdd_core 0 {vdd}
+vtdc vdd_tdc 0 {vdd}
+vbias vdd_bias 0 {vdd}
 
 * event clock, falling at 0.25 us and every 1 us after
 vclk clksrc 0 pulse({vdd} 0 250n 100p 100p 500n 1u)
@@ -33,10 +36,10 @@ xtrim2 trim2 trimsrc2 vdd 0 sg13g2_buf_1
 xtrim1 trim1 trimsrc1 vdd 0 sg13g2_buf_1
 xtrim0 trim0 trimsrc0 vdd 0 sg13g2_buf_1
 
-xdut vmacro 0 clk trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 bit_q
+xdut vdd_seq vdd_core vdd_tdc vdd_bias 0 clk trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 bit_q
 + phase6 phase5 phase4 phase3 phase2 phase1 phase0
 + laps_a5 laps_a4 laps_a3 laps_a2 laps_a1 laps_a0 laps_b5 laps_b4 laps_b3 laps_b2 laps_b1 laps_b0
-+ ovf done akamet
++ ovf done akamet_rails
 
 * one kit input on every output
 xload_bit_q load_bit_q bit_q vdd 0 sg13g2_inv_1
@@ -62,7 +65,7 @@ xload_laps_b0 load_laps_b0 laps_b0 vdd 0 sg13g2_inv_1
 xload_ovf load_ovf ovf vdd 0 sg13g2_inv_1
 xload_done load_done done vdd 0 sg13g2_inv_1
 
-.save v(bit_q) v(done) i(vmacro)
+.save v(bit_q) v(done) i(vseq) i(vcore) i(vtdc) i(vbias)
 
 .control
 set noinit
@@ -101,12 +104,17 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   alter vtrim$k dc = $&level
 end
 tran 5n 8u 0 2n
-let charge = integ(i(vmacro))
 let last = length(time) - 1
-let power_uw = -charge[last] / (time[last] - time[0]) * supply * 1e6
+let span = time[last] - time[0]
+let power_uw = 0
+foreach block seq core tdc bias
+  let charge = integ(i(v$block))
+  let power_{$block}_uw = -charge[last] / span * supply * 1e6
+  let power_uw = power_uw + power_{$block}_uw
+end
 let balance_code = const.hi
 if const.decided
-  print balance_code power_uw
+  print balance_code power_uw power_seq_uw power_core_uw power_tdc_uw power_bias_uw
 else
   echo "bisection event without a result"
 end

@@ -1,12 +1,13 @@
 akamet trim code sweep, whole circuit on transistors
 .include $ROOT/build/akamet.spice
 .csparam supply={vdd}
+.csparam half={vdd/2}
 * reltol 1e-4 gives the imbalance at start within 1 uV of 1e-5, a fiftieth of a code
 .options reltol=1e-4 klu
 
 * each run is one event from the operating point, with clk falling at 10 ns and rising at 50 ns.
-* a 1 MHz clock would only add idle time, because the keeper holds the reset node and the output
-* registers hold until the next falling edge. 40 ns covers d1, d2 and the whole tdc range.
+* 40 ns covers d1, d2 and the whole tdc range at every corner. Starting every event from the
+* operating point keeps the previous event's reset-node memory out of this sweep.
 vdd vdd 0 {vdd}
 vclk clksrc 0 pulse({vdd} 0 10n 100p 100p 40n 80n)
 rclk clksrc clk 1k
@@ -38,54 +39,60 @@ xdut vdd 0 clk trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 bit_q
 + laps_a5 laps_a4 laps_a3 laps_a2 laps_a1 laps_a0 laps_b5 laps_b4 laps_b3 laps_b2 laps_b1 laps_b0
 + ovf done akamet
 
-* capture clock, the rising clk edge delayed about 1 ns
+* capture clock of the control logic, the rising clk edge delayed about 1 ns
 xdelay1 delay1 clk vdd 0 sg13g2_dlygate4sd3_1
 xdelay2 delay2 delay1 vdd 0 sg13g2_dlygate4sd3_1
 xdelay3 delay3 delay2 vdd 0 sg13g2_dlygate4sd3_1
 xcapclk capclk delay3 vdd 0 sg13g2_buf_4
+xlcap capclk_load capclk vdd 0 sg13g2_inv_4
 
-* capture flops
-xc_bit_q c_bit_q capclk bit_q vdd vdd 0 sg13g2_dfrbpq_1
-xc_phase6 c_phase6 capclk phase6 vdd vdd 0 sg13g2_dfrbpq_1
-xc_phase5 c_phase5 capclk phase5 vdd vdd 0 sg13g2_dfrbpq_1
-xc_phase4 c_phase4 capclk phase4 vdd vdd 0 sg13g2_dfrbpq_1
-xc_phase3 c_phase3 capclk phase3 vdd vdd 0 sg13g2_dfrbpq_1
-xc_phase2 c_phase2 capclk phase2 vdd vdd 0 sg13g2_dfrbpq_1
-xc_phase1 c_phase1 capclk phase1 vdd vdd 0 sg13g2_dfrbpq_1
-xc_phase0 c_phase0 capclk phase0 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_a5 c_laps_a5 capclk laps_a5 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_a4 c_laps_a4 capclk laps_a4 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_a3 c_laps_a3 capclk laps_a3 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_a2 c_laps_a2 capclk laps_a2 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_a1 c_laps_a1 capclk laps_a1 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_a0 c_laps_a0 capclk laps_a0 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_b5 c_laps_b5 capclk laps_b5 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_b4 c_laps_b4 capclk laps_b4 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_b3 c_laps_b3 capclk laps_b3 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_b2 c_laps_b2 capclk laps_b2 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_b1 c_laps_b1 capclk laps_b1 vdd vdd 0 sg13g2_dfrbpq_1
-xc_laps_b0 c_laps_b0 capclk laps_b0 vdd vdd 0 sg13g2_dfrbpq_1
-xc_ovf c_ovf capclk ovf vdd vdd 0 sg13g2_dfrbpq_1
-xc_done c_done capclk done vdd vdd 0 sg13g2_dfrbpq_1
+* one kit input on every output, read at the capture edge and 0.3 ns either side of it
+xl_bit_q n_bit_q bit_q vdd 0 sg13g2_inv_1
+xl_phase6 n_phase6 phase6 vdd 0 sg13g2_inv_1
+xl_phase5 n_phase5 phase5 vdd 0 sg13g2_inv_1
+xl_phase4 n_phase4 phase4 vdd 0 sg13g2_inv_1
+xl_phase3 n_phase3 phase3 vdd 0 sg13g2_inv_1
+xl_phase2 n_phase2 phase2 vdd 0 sg13g2_inv_1
+xl_phase1 n_phase1 phase1 vdd 0 sg13g2_inv_1
+xl_phase0 n_phase0 phase0 vdd 0 sg13g2_inv_1
+xl_laps_a5 n_laps_a5 laps_a5 vdd 0 sg13g2_inv_1
+xl_laps_a4 n_laps_a4 laps_a4 vdd 0 sg13g2_inv_1
+xl_laps_a3 n_laps_a3 laps_a3 vdd 0 sg13g2_inv_1
+xl_laps_a2 n_laps_a2 laps_a2 vdd 0 sg13g2_inv_1
+xl_laps_a1 n_laps_a1 laps_a1 vdd 0 sg13g2_inv_1
+xl_laps_a0 n_laps_a0 laps_a0 vdd 0 sg13g2_inv_1
+xl_laps_b5 n_laps_b5 laps_b5 vdd 0 sg13g2_inv_1
+xl_laps_b4 n_laps_b4 laps_b4 vdd 0 sg13g2_inv_1
+xl_laps_b3 n_laps_b3 laps_b3 vdd 0 sg13g2_inv_1
+xl_laps_b2 n_laps_b2 laps_b2 vdd 0 sg13g2_inv_1
+xl_laps_b1 n_laps_b1 laps_b1 vdd 0 sg13g2_inv_1
+xl_laps_b0 n_laps_b0 laps_b0 vdd 0 sg13g2_inv_1
+xl_ovf n_ovf ovf vdd 0 sg13g2_inv_1
+xl_done n_done done vdd 0 sg13g2_inv_1
 
-.save v(c_bit_q) v(c_phase6) v(c_phase5) v(c_phase4) v(c_phase3) v(c_phase2) v(c_phase1) v(c_phase0)
-.save v(c_laps_a5) v(c_laps_a4) v(c_laps_a3) v(c_laps_a2) v(c_laps_a1) v(c_laps_a0)
-.save v(c_laps_b5) v(c_laps_b4) v(c_laps_b3) v(c_laps_b2) v(c_laps_b1) v(c_laps_b0) v(c_ovf) v(c_done)
+.save v(capclk) v(bit_q) v(phase6) v(phase5) v(phase4) v(phase3) v(phase2) v(phase1) v(phase0)
+.save v(laps_a5) v(laps_a4) v(laps_a3) v(laps_a2) v(laps_a1) v(laps_a0)
+.save v(laps_b5) v(laps_b4) v(laps_b3) v(laps_b2) v(laps_b1) v(laps_b0) v(ovf) v(done)
 
 .control
 set noinit
 set outputs = ( bit_q phase6 phase5 phase4 phase3 phase2 phase1 phase0 laps_a5 laps_a4 laps_a3 laps_a2 laps_a1 laps_a0 laps_b5 laps_b4 laps_b3 laps_b2 laps_b1 laps_b0 ovf done )
+let tend = 54n
 
 * results, one entry per event
 let events = 0
-let codes = vector(40)
+let codes = vector(30)
 foreach name $outputs
-  let r_$name = vector(40)
+  let r_{$name} = vector(30)
+  let early_{$name} = vector(30)
+  let late_{$name} = vector(30)
 end
 
-* coarse codes first, then a bisection for the turn, then the codes around it
-let coarse = vector(9) * 128
-let coarse[8] = 1023
+* ends and quarters of the span, then a bisection for the turn, then the codes around it
+let coarse = vector(4)
+let coarse[1] = 256
+let coarse[2] = 768
+let coarse[3] = 1023
 let lo = -1
 let hi = -1
 let offset = -4
@@ -101,24 +108,41 @@ while busy gt 0
     alter vtrim$k dc = $&level
   end
 
-  * one event, read 2.4 ns after the rising clk edge
-  tran 200p 52.5n
-  let last = length(time) - 1
+  * one event, outputs read at the capture edge and 0.3 ns before and after it
+  tran 1n $&tend
+  let finish = time[length(time) - 1]
+  if finish lt const.tend - 0.1n
+    echo "error: event at code $&code stopped at $&finish s"
+    quit 1
+  end
+  meas tran capture when v(capclk)=$&half rise=1
+  let early = capture - 0.3n
+  let late = capture + 0.3n
+  if late ge const.tend
+    echo "error: capture edge at $&capture s, too late for the run"
+    quit 1
+  end
   let const.codes[const.events] = const.code
   * braces keep $name[...] from indexing a list variable
   foreach name $outputs
-    let const.r_{$name}[const.events] = v(c_{$name})[last]
+    meas tran level find v($name) at=$&capture
+    meas tran level_early find v($name) at=$&early
+    meas tran level_late find v($name) at=$&late
+    let const.r_{$name}[const.events] = level
+    let const.early_{$name}[const.events] = level_early
+    let const.late_{$name}[const.events] = level_late
   end
   let const.events = const.events + 1
   destroy all
 
   * next code
   let bit = r_bit_q[events - 1] gt supply / 2
-  if events lt 9
+  echo "event $&events: code $&code, bit $&bit"
+  if events lt 4
     let code = coarse[events]
   else
-    if events eq 9
-      foreach index 1 2 3 4 5 6 7 8
+    if events eq 4
+      foreach index 1 2 3
         if hi lt 0
           if r_bit_q[$index] gt supply / 2
             if r_bit_q[$index - 1] lt supply / 2
@@ -172,7 +196,7 @@ while busy gt 0
   end
 end
 
-* table for meas.sweep
+* tables for meas.sweep: at the capture edge, and before and after it
 setplot new
 let final = const.events - 1
 let event = vector(const.events)
@@ -183,5 +207,11 @@ foreach name $outputs
 end
 setscale event
 wrdata sweep.dat trim_code supply_level $outputs
+foreach side early late
+  foreach name $outputs
+    let {$name} = const.{$side}_{$name}[0,final]
+  end
+  wrdata sweep_{$side}.dat trim_code supply_level $outputs
+end
 .endc
 .end

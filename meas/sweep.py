@@ -20,6 +20,19 @@ def read_events(path):
     return dict(zip(COLUMNS, table[:, 1::2].T))
 
 
+def check_window(events, others):
+    """Every output must read the same before, at and after the capture edge."""
+    at = {name: logic(events[name], events["supply_level"], name) for name in OUTPUTS}
+    for label, other in others.items():
+        if len(other["trim_code"]) != len(events["trim_code"]) or np.any(other["trim_code"] != events["trim_code"]):
+            raise MeasurementError(f"the {label} table holds other events")
+        for name in OUTPUTS:
+            level = logic(other[name], other["supply_level"], f"{name} ({label})")
+            if np.any(level != at[name]):
+                index = int(np.argmax(level != at[name]))
+                raise MeasurementError(f"{name} changes within the capture window at event {index} ({label})")
+
+
 def logic(volts, supply, name):
     fraction = np.asarray(volts) / supply
     undecided = (fraction > LOW) & (fraction < HIGH)
@@ -89,11 +102,31 @@ def sweep_figures(codes, bits, td):
     return int(turn), int(np.max(np.abs(longest - turn)))
 
 
+def largest_drop(codes, bits, td):
+    """Largest fall of t_d between neighbouring codes on one side of the turn, walking toward it."""
+    codes = np.asarray(codes, dtype=int)
+    order = np.argsort(codes, kind="stable")
+    codes, bits, td = codes[order], np.asarray(bits, dtype=int)[order], np.asarray(td, dtype=float)[order]
+    below, above = td[bits == 0], td[bits == 1]
+    drops = [0.0]
+    if len(below) > 1:
+        drops.append(np.max(below[:-1] - below[1:]))
+    if len(above) > 1:
+        drops.append(np.max(above[1:] - above[:-1]))
+    if len(below) + len(above) < 4:
+        raise MeasurementError("too few events on the sides of the turn")
+    return float(max(drops))
+
+
 def main():
-    codes, bits, td = decode_events(read_events(run_dir() / "sweep.dat"))
+    folder = run_dir()
+    events = read_events(folder / "sweep.dat")
+    check_window(events, {side: read_events(folder / f"sweep_{side}.dat") for side in ("early", "late")})
+    codes, bits, td = decode_events(events)
     turn, offset = sweep_figures(codes, bits, td)
     emit("turn_code", turn)
     emit("peak_offset_codes", offset)
+    emit("max_drop_steps", largest_drop(codes, bits, td))
 
 
 if __name__ == "__main__":

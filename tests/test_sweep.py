@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas.runio import MeasurementError
-from meas.sweep import decode_events, logic, read_events, sweep_figures
+from meas.sweep import check_window, decode_events, largest_drop, logic, read_events, sweep_figures
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -22,8 +22,10 @@ def synthetic(turn, peak, extra=()):
     return codes, bits, td
 
 
-def run_main(tmp_path, case):
-    (tmp_path / "sweep.dat").write_bytes((CASES / case).read_bytes())
+def run_main(tmp_path, case, early=None):
+    for name in ("sweep.dat", "sweep_late.dat"):
+        (tmp_path / name).write_bytes((CASES / case).read_bytes())
+    (tmp_path / "sweep_early.dat").write_bytes((CASES / (early or case)).read_bytes())
     return subprocess.run([sys.executable, "-m", "meas.sweep"], cwd=ROOT, capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
 
@@ -115,6 +117,76 @@ def test_main_fails_on_bad_sweep(tmp_path, case):
     result = run_main(tmp_path, case)
     assert result.returncode != 0
     assert "peak_offset_codes" not in result.stdout
+
+
+def test_main_prints_the_largest_drop(tmp_path):
+    result = run_main(tmp_path, "sweep_turn345_peak344.dat")
+    assert result.returncode == 0, result.stderr
+    assert "max_drop_steps = 0\n" in result.stdout
+
+
+def test_main_fails_when_an_output_moves_at_the_capture_edge(tmp_path):
+    result = run_main(tmp_path, "sweep_turn345_peak344.dat", early="sweep_turn345_peak344_early_moved.dat")
+    assert result.returncode != 0
+    assert "capture window" in result.stderr
+
+
+def test_main_fails_without_the_window_tables(tmp_path):
+    (tmp_path / "sweep.dat").write_bytes((CASES / "sweep_turn345_peak344.dat").read_bytes())
+    result = subprocess.run([sys.executable, "-m", "meas.sweep"], cwd=ROOT, capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+# capture window
+def test_window_of_other_events_fails():
+    events = read_events(CASES / "sweep_turn345_peak344.dat")
+    other = dict(events, trim_code=events["trim_code"][::-1])
+    with pytest.raises(MeasurementError, match="other events"):
+        check_window(events, {"early": other})
+
+
+def test_steady_window_passes():
+    events = read_events(CASES / "sweep_turn345_peak344.dat")
+    check_window(events, {"early": events, "late": events})
+
+
+# misdecoded events
+def test_no_drop_on_a_clean_sweep():
+    codes, bits, td = synthetic(345, 345)
+    assert largest_drop(codes, bits, td) == 0
+
+
+@pytest.mark.parametrize("code, expected", [(343, 103 - 3), (768, 20 - 3)])
+def test_drop_of_one_misread_event(code, expected):
+    # one event read as 3 steps, next to the turn (its farther neighbour reads 103) or far above it
+    codes, bits, td = synthetic(345, 345)
+    td = np.where(codes == code, 3, td)
+    assert largest_drop(codes, bits, td) == expected
+
+
+@pytest.mark.parametrize("near, far", [(40, 44), (44, 40)])
+def test_drop_above_the_turn_in_both_orders(near, far):
+    # above the turn t_d must fall with the code, so a farther code reading longer is a drop
+    codes = np.array([0, 100, 200, 301, 400, 500])
+    bits = (codes >= 301).astype(int)
+    td = np.array([10, 20, 30, 61, near, far])
+    assert largest_drop(codes, bits, td) == max(0, far - near)
+    assert largest_drop(codes[::-1], bits[::-1], td[::-1]) == max(0, far - near)
+
+
+@pytest.mark.parametrize("far, near", [(33, 30), (30, 33)])
+def test_drop_below_the_turn_in_both_orders(far, near):
+    codes = np.array([0, 100, 200, 301, 400, 500])
+    bits = (codes >= 301).astype(int)
+    td = np.array([10, far, near, 61, 30, 20])
+    assert largest_drop(codes, bits, td) == max(0, far - near)
+
+
+def test_too_few_events_for_a_drop():
+    with pytest.raises(MeasurementError, match="too few"):
+        largest_drop([0, 1, 2], [0, 1, 1], [5, 9, 4])
 
 
 def test_missing_table_fails(tmp_path):
