@@ -98,6 +98,8 @@ while count < 16
   let count = count + 1
 end
 let balance = (low + high) / 2
+let balance_uv = balance * gain * 1e6
+echo "balance_uv = $&balance_uv"
 
 * t_d at four imbalances
 let steps = vector(4)

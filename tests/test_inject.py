@@ -8,6 +8,7 @@ import pytest
 
 from meas.inject import code_levels, injection_figures
 from meas.runio import MeasurementError, read_table
+from tests.arrays import array_table, binary
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -16,14 +17,7 @@ DECK_CODES = [0, 1023, 511, 512, 513, 514, 515, 516, 519, 520, 527, 528, 543, 54
 
 
 def table(weights, offset=-23e-3, before=2e-4, codes=DECK_CODES):
-    codes = np.array(codes, dtype=float)
-    bits = (codes.astype(int)[:, None] >> np.arange(10)) & 1
-    after = before + offset + bits @ np.asarray(weights)
-    return np.column_stack([codes, np.full(len(codes), before), codes, after])
-
-
-def binary(lsb=45e-6):
-    return lsb * 2.0 ** np.arange(10)
+    return array_table(codes, weights, offset, before)
 
 
 def test_ideal_array():
