@@ -11,10 +11,10 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; s
 LEAVES := akamet_latch akamet_injarray akamet_stopdet akamet_seq akamet_tdc akamet_bias
 CELLS := akamet_core akamet_tdc akamet_bias akamet_seq
 
-.PHONY: all deps netlists sweep test signoff clean
+.PHONY: all deps netlists layout sweep test signoff supply_step crossings tdc_sweep mim_mismatch clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 
 netlists: $(CELLS:%=build/%.spice) build/akamet.spice
 
@@ -35,6 +35,19 @@ build/akamet_%.spice: build/xschem/akamet_%.spice
 build/akamet.spice: spice/akamet.spice
 	cp $< $@
 
+# core layout: Magic draws it into build/layout, KLayout renders the picture
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/akamet_core.gds doc/core_layout.png
+
+build/layout/akamet_core.gds: layout/akamet_core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	echo 'source $<' | LAYOUT_DIR=$(@D) $(MAGIC) > build/layout.log 2>&1
+	@test -s $@ || { tail -n 3 build/layout.log; echo "$@: not written" >&2; exit 1; }
+
+doc/core_layout.png: layout/core_png.py build/layout/akamet_core.gds
+	GDS=build/layout/akamet_core.gds PNG=$@ klayout -zz -r layout/core_png.py
+
 deps: build/.deps
 
 build/.deps: requirements.txt
@@ -42,15 +55,47 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sweep: deps netlists
-	signoff sim signoff/akamet.toml sweep --corner tt | tee build/sweep.log
+# one line for each event while the sweep runs, read from the deck's log
+SWEEP_LOG := build/signoff/akamet/spec/sweep/tt/run.log
+
+sweep: deps netlists layout
+	@rm -rf $(dir $(SWEEP_LOG)) build/sweep.log
+	@signoff sim signoff/akamet.toml sweep --corner tt -j 1 > build/sweep.log 2>&1 & job=$$!; \
+	tail -n +1 -F --pid=$$job $(SWEEP_LOG) 2>/dev/null | grep --line-buffered '^event'; \
+	wait $$job; status=$$?; cat build/sweep.log; exit $$status
 	$(PYTHON) -m meas.plot_sweep build/sweep.log doc/sweep_tt.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/akamet.toml
+
+# recorded runs outside CI, written up in doc/records.rst
+RECORDS := records/akamet_records.toml
+
+supply_step: deps netlists layout
+	signoff sim $(RECORDS) supply_step --corner tt -j 1 --out build/records/supply_step > build/supply_step.log; \
+	status=$$?; cat build/supply_step.log; exit $$status
+
+# each block's short benches once at the crossings of the ranges
+CROSSINGS := slow,ff_low,ss_hot,ff_cold,ss_bcs,ff_wcs
+CROSSING_BENCHES := startup tdc noise resolve inject memory
+
+crossings: deps netlists layout
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 5 --out build/records/crossings \
+	> build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
+
+# the TDC's stop stepped by fifth steps across a whole lap at the carry into lap 16
+tdc_sweep: deps netlists
+	signoff sim $(RECORDS) tdc_sweep --corner tt,slow -j 2 --out build/records/tdc_sweep \
+	> build/tdc_sweep.log; status=$$?; cat build/tdc_sweep.log; exit $$status
+
+# 30 MIM-mismatch samples of the injection array at tt and fast, written to doc/mim_mismatch.rst
+mim_mismatch: deps netlists
+	signoff sim records/mim_mismatch.toml mim --corner tt,fast --samples 30 -j 2 --out build/records/mim_mismatch \
+	> build/mim_mismatch.log; status=$$?; cat build/mim_mismatch.log; exit $$status
+	$(PYTHON) -m meas.mim_record build/records/mim_mismatch/spec/mim doc/mim_mismatch.rst
 
 clean:
 	rm -rf build
