@@ -11,7 +11,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; s
 LEAVES := akamet_latch akamet_injarray akamet_stopdet akamet_seq akamet_tdc akamet_bias
 CELLS := akamet_core akamet_tdc akamet_bias akamet_seq
 
-.PHONY: all deps netlists layout sweep test signoff supply_step crossings tdc_sweep mim_mismatch clean
+.PHONY: all deps netlists layout sweep test signoff supply_step memory crossings tdc_sweep mim_mismatch clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -77,6 +77,11 @@ RECORDS := records/akamet_records.toml
 supply_step: deps netlists layout
 	signoff sim $(RECORDS) supply_step --corner tt -j 1 --out build/records/supply_step > build/supply_step.log; \
 	status=$$?; cat build/supply_step.log; exit $$status
+
+# imbalance that one event leaves in the next, at the three corners
+memory: deps netlists layout
+	signoff sim $(RECORDS) memory --corner tt,slow,fast -j 3 --out build/records/memory \
+	> build/memory.log; status=$$?; cat build/memory.log; exit $$status
 
 # each block's short benches once at the crossings of the ranges
 CROSSINGS := slow,ff_low,ss_hot,ff_cold,ss_bcs,ff_wcs
