@@ -37,28 +37,79 @@ Control loop vectors lost between transients
    In the bench decks, ngspice dropped loop vectors after each tran, and ``meas`` on a differential node failed.
    Loop state is kept in the const plot, and differences are formed as vectors before the measure.
 
+Polarity probes by code
+   The first skew measurement over mismatch timed ones and zeros at trim codes either side of balance and read
+   sample 11 as 0.133 tau, where a direct bisection gave 0.063 tau. Steps of 50 ps left several ps of timing
+   error, which the extrapolation amplified, and under MIM mismatch the steps across a carry are unequal. The
+   probes now use the bench's test step at one code, with 20 ps steps.
+
+Memory bench decided by numerical error
+   With the default trtol and a 1 ns maximum step, the bit near balance flipped back and forth as the test step
+   rose, because step errors early in regeneration reached several uV at the input. The memory bench uses
+   trtol=1 and reads the balance from the linear early growth of q - qb.
+
+Superposition of single-bit codes
+   Summing the levels of the ten single-bit codes misread the 511 to 512 step by 5 uV at tt and 21 uV at fast,
+   because the node is slightly nonlinear over the span. The MIM record measures each carry class from a pair of
+   codes near mid-scale, which holds under mismatch too.
+
+Polarity spread under mismatch
+   Over the offset bench's 30 mismatch samples, ones and zeros at equal imbalance resolve up to 0.093 tau apart on
+   the schematic and 0.100 tau (sample 18) on the drawn core, against 0.035 tau, while the nominal core is within
+   0.013 tau. Each polarity is timed by its own pair of stop detectors, whose thresholds spread under mismatch.
+   More strongly skewed detectors with larger strong devices (nmos 1.2/0.3 um, pmos 4.8/0.4 um, weak devices
+   0.3/0.3 um), tried in a scratch deck of the schematic, reached 0.044 tau (sigma 0.018), and a second variant
+   0.048 tau. Neither meets the row, neither is built, and the row stays open.
+
 akamet_tdc
 ----------
 
 Bias drained by the freeze
    Freezing the ring by pulling its starving gates to the rails took charge from nbias and pbias each event, and the
    bias branch of about 190 nA needs about 75 ns to recover. Over successive events the ring slowed and stopped (codes
-   6, 2, 0). The starving gates now stay on their bias lines, and a switch on each ring rail freezes the ring.
+   6, 2, 0). The starving gates stay on their bias lines, and switches in the ring's supply freeze it.
 
 Fine step of 110 ps at slow
    A mostly starved ring spread about 3.5 to 1 over the corners, because at ss, -40 C and 1.08 V both thresholds
-   together nearly equal VDD and starved edges slow down sharply. The starving is now one shared device per rail
-   with a small share of the step, and the ring devices are 0.16 um long. A ring-only deck gives 67 ps at slow,
-   44 ps at tt and 34 ps at fast. A ring that is half starved, as first planned, widens the spread at these corners.
+   together nearly equal VDD and starved edges slow down sharply. The starving became one shared device per rail
+   with a small share of the step, which gave 67 ps at slow, 44 ps at tt and 34 ps at fast in a ring-only deck,
+   and later a single saturated nmos device with a threshold-referenced current (below).
 
 Frozen ring overruns the stop
    The rail switches open 0.2 to 0.3 ns after stop, and the charge left on the shared rails keeps the ring running
-   for 11 to 20 steps. The codes stay monotonic, with a fixed offset. This is open: faster freeze drivers or a switch
-   in every stage would remove it.
+   for 11 to 20 steps, with the cut rails drifting toward each other and every ring node between the rails at the
+   taps. Each stage now has its own pair of switches, so the ring halts within one step (row tdc_freeze), and after
+   the load the ring is driven into a reset pattern with every node at a rail.
 
 Slow tdc bench
    The cell holds 34 kit flops, about 1000 devices, and each time point at slow costs about 0.23 s. The 32-lap range
-   event alone takes over 8 minutes there. The bench has a one-hour limit, and a lighter counter is open.
+   event alone takes over 8 minutes there. With the ring and counters static outside the events and the stop
+   sweep cut to ten events across the carry into lap 8, the bench takes 4 to 7 CPU minutes a corner.
+
+Starving device in triode
+   The shared starving device mirrored about 370 uA while the ring drew about 350 uA, so ring_vss sat at 0.05 to
+   0.18 V and a tenth more reference current moved the step by only 1%. It is now 620 fingers of the nbias diode
+   at 0.66 uA, saturated at every corner.
+
+Unstarved ring too slow at ss and 1.08 V
+   With 145 nm devices and the starving device shorted, the ring ran at 57 to 59 ps at slow, which left no room
+   under 63 ps. Minimum-length devices 1.5 times wider bring it to about 51 ps.
+
+First lap short once starved
+   The low ring nodes sit on ring_vss through their own nmos, so at start the rail and those nodes charge from 0 V,
+   which made the first lap 16 to 23% short at the ff corners. A kit inverter driven from live_n precharges the
+   rail through a 120 fF cmim, which holds the first lap within -7.1 to +6.9%.
+
+Rail kick with memory
+   A kick that rested at nbias plus a pmos Vgs tracked the running rail level better in a ring-only deck, but that
+   level recovers through about 70 nA over about 200 ns, so the tt bench with events 40 ns apart read a 3-step
+   jump, and the bench stopped at slow with a time step too small. It was dropped.
+
+Unequal neighbouring bins
+   The starved fall and the unstarved rise give bins of about 38 and 44 ps at tt and 21 and 61 ps at ff devices
+   with wcs passives, so a stop moved one step at a time reads 0 and 2 steps. Starving the pmos side too made
+   slow reach 64 ps, and per-stage starving 60 to 63 ps, so neither was kept, and tdc_monotonic and tdc_jump sit
+   at their limits (0 and 2 steps) at every corner.
 
 akamet_bias
 -----------
@@ -67,12 +118,62 @@ Start-up kick held on at slow
    The first start-up circuit kept its kick device on at ss and -40 C, so the reference current at slow was higher
    than at tt. The kick sensor is now a copy of the reference device, with an 80 um long pull-up.
 
+Reference moving with the ring
+   The weak-inversion beta multiplier's current is close to proportional to absolute temperature, 0.71 of its tt
+   value at slow and 1.32 at fast, so it slowed the ring further where the devices were already slow. A diode
+   under the multiplier's source adds its Vgs, which gives 1.09 at slow and 0.89 at fast.
+
+Resistor fault collapsing the reference
+   With the resistor ten times longer the new reference falls to 0.7 to 26 nA instead of a tenth of its current.
+   bias_startup still catches it.
+
 akamet_seq
 ----------
 
 Oversized trim drivers
    The trim gating was first sized to drive the array's bottom plates, which the core already buffers itself. Each
    trim bit is now gated by one and2_1 cell.
+
+Core layout
+-----------
+
+Coupling capacitor under the minimum MIM area
+   A 1.14 um square cap_cmim is under the kit's 1.3 um2 minimum, and the generator gives it no top via. Cc is
+   drawn 1.14 by 1.15 um with a full-width top contact, and the schematic follows.
+
+Plates settling late
+   Bottom-plate tracks ran under other bits' plates in long parallel buses, so bit 9 saw 120 fF to other plates
+   and the plates had not settled 1.4 ns after inj at slow (carry_drift 4.3 to 4.8 uV). The plate drivers now sit
+   in one row under the middle of the array, with short collectors.
+
+Tracks coupling into the top plate
+   lsb-side plate tracks under the dac straps coupled 0.93 fF into dac (carries about 0.35 LSB off), and strap
+   exits through active columns loaded bits 9 and 6. lsb plates are routed under the lsb rows only, every dac unit
+   gets equal outer stubs, and the straps leave through quarter-turned ring dummies.
+
+Bridge short with real wiring
+   With the lsb side's real wiring the bridge came out 0.7 to 0.9 fF short, about 5/256 of a unit. It is trimmed
+   by top-plate overlap on its bottom-plate margin and a facing lsb bar, and now acts as 45.55 fF against a target
+   of 45.575 fF.
+
+Control edges kicking q and qb
+   The eq, eqb and start edges kicked q and qb apart by -1 to +3.3 mV before inj. The nmos row was swapped, the
+   control lines run to both edges and the vtop screen was shortened, which left 0.12 mV.
+
+Uneven half-scale wiring
+   The half-scale trim route beside qb gave 0.55 fF between qb and half, against 0.38 fF between q and dac, an
+   injection offset of about 1.7 mV. The trim now joins from below.
+
+Screens that swing at start
+   The vtop and vbot tracks that screened qb from the eq and eqb lines faced qb over longer runs than q (0.73 fF
+   more to vbot, 0.24 fF more to vtop). Both rails jump when start rises, which gave a balance of -1.83 mV at tt on
+   the extracted core (the sweep turned at code 459). The earlier kick check looked only at the eq edge, where
+   unequal eq and eqb coupling had been tuned to hide it. Each rail now faces q and qb over equal lengths, qb is
+   screened by pieces tied to vdd and vss, and the balance is +49 uV at tt, +71 uV at slow and -3 uV at fast.
+
+Stale view in a copied build
+   In the fault's copied tree the script loaded an old build/layout/akamet_core.mag and could not write the GDS.
+   The layout rule empties build/layout first.
 
 Whole circuit
 -------------
@@ -91,11 +192,26 @@ Power bench stopped at clock edges
 
 Sweep over its time limit
    Each whole-circuit event costs about 90 s, for about 2300 transistors. The sweep uses KLU, reltol 1e-4 (within
-   1 uV of 1e-5 at codes 506 and 507), ends each run at 52.5 ns, and has a one-hour limit.
+   1 uV of 1e-5 at codes 506 and 507), ends each run at 52.5 ns, and has a one-hour limit. The 22 kit flops that
+   captured the outputs held 704 of those transistors, and the old TDC's frozen ring kept every time step short.
+   The flops are gone (the outputs are read at the capture edge), the TDC goes static after its load, and the
+   sweep runs about 16 events instead of 20, at about 25 s an event.
 
 Misdecoded event near the turn
    Code 504 of the tt sweep reads 3 steps where its neighbours give about 59: counter A reads 0 while counter B
    reads 4, with the ring frozen 3 steps past counter A's edge. The output registers loaded while the carry from 3
    to 4 still rippled through counter A, because the load delay of two delay cells is shorter than the ring's
-   overrun after stop plus a three-stage ripple. This is open. The fix is a longer load delay (with the tdc bench's
-   event timing to match) and a stop sweep across a multi-stage carry in the tdc bench.
+   overrun after stop plus a three-stage ripple. The outputs now load five delay cells after the halt, the counter
+   clock is held by a latch from the halt on, and the tdc bench sweeps stop across the four-stage carry into lap 8
+   (row tdc_load_margin). The decoder rejects a negative code or lap counts more than one lap apart.
+
+Memory bench without an operating point at ss and -40 C
+   On the drawn core the two-event memory bench stops at its operating point at ss, -40 C and 1.08 V with every
+   node at NaN, also with gmin stepping first, a shunt resistance on every node or default tolerances, while the
+   same bench ran on the schematic and the other core benches run on the drawn core there. The cause is not found.
+   The bench left CI for ``make memory`` and the case is open.
+
+Aborted event taken as a zero
+   In the supply-step deck two events at 1.14 V stopped with "timestep too small", their measures failed, and the
+   bisection took the missing bit as a zero. Every whole-circuit deck now stops with an error when a transient
+   ends early, and the supply-step deck integrates with gear.

@@ -36,7 +36,7 @@ def plot(codes, bits, td, turn, corner, path, source):
     near.set_xlim(turn - 4, turn + 4)
     whole.set_ylabel("decoded t_d code (steps)")
     whole.legend(loc="upper left")
-    figure.suptitle(f"whole-circuit trim sweep at {corner}, schematic\n{source}", fontsize=10)
+    figure.suptitle(f"whole-circuit trim sweep at {corner}, extracted core, other blocks schematic\n{source}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
 

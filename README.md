@@ -8,100 +8,155 @@ resolve, t_d = tau ln(Kf / dVi), is measured by a ring-oscillator TDC. A long t_
 the control logic grades every bit by its t_d and tunes the trim code by maximizing the mean t_d over sets of 128
 events, without reading the bits.
 
-``
+```text
             trim[9:0]
   clk ──► akamet_seq ──eq, inj, start──► akamet_core ──stop, bit──► akamet_tdc ──► bit_q, phase, laps_a, laps_b, ovf, done
                           tcode[9:0]     latch + injection array      ring + two lap counters
-                                         + stop detectors             + output registers
-                                                                         ▲ nbias, pbias
-                                                                      akamet_bias (beta multiplier + start-up)
-``
+                                         + stop detectors             + output latches
+                                                                         ▲ nbias
+                                                                      akamet_bias (threshold-referenced current)
+```
 
 While clk is high the latch is equalized at mid-rail, the array's top plate is held at vss, the ring is held in its
-reset state and the lap counters are cleared. The falling edge of clk opens the equalizer, then switches the array's
-bottom plates to the trim code (inj), then restores the latch rails and starts the ring (start). The stop detectors
-freeze the ring when the latch resolves, and a delayed stop loads the bit, the frozen phase and both lap counts into
-output registers, which hold until the next falling edge. The control logic samples them on the rising edge.
+reset pattern with every node at a rail and the lap counters are cleared. The falling edge of clk opens the
+equalizer, then switches the array's bottom plates to the trim code (inj), then restores the latch rails and starts
+the ring (start). When the latch resolves, stop opens a pair of switches in every ring stage, so the ring halts
+within one fine step. The lap counters' clock is held by a latch one delay cell later, and five delay cells after the
+halt the bit, the frozen phase and both lap counts are latched into the outputs (done). The ring is then driven back
+into its reset pattern, and the outputs hold until the next falling edge. The control logic samples them on the
+rising edge.
+
+The ring's fall is starved by one saturated nmos device that copies the current of akamet_bias 620 times. That
+current is set by a diode's Vgs and a small PTAT share over a 1 Mohm rppd resistor, so it rises where the devices
+are slow (ss, cold), and the fine step stays within 34.5 to 60.1 ps over the three corners and the five crossings.
 
 Status
 ------
 
-The whole circuit works on transistors at the typical corner: the code sweep turns once from all zeros to all ones,
-and t_d peaks at the turn. Corners, mismatch beyond the offset row, the core layout, the real-number model, the control
-logic and its flow come next. Everything that is not met or not built yet is listed in `signoff/pending`, which CI
-prints.
+The whole circuit works on transistors at tt, slow and fast, with akamet_core drawn in Magic and simulated from its
+extracted netlist (capacitance only) in every bench that uses it. Every transistor row of the specification is met
+at the three corners and at the six crossings of the ranges. The real-number model, the control logic, its flow and
+the datasheet come next. Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 Results
 -------
 
-All figures come from the schematic netlists (no layout is drawn yet), from one run of
-`signoff run signoff/akamet.toml` on this tree at tt (27 C, 1.2 V), slow (ss, 1.08 V, -40 C, wcs passives) and fast
-(ff, 1.32 V, 85 C, bcs passives). Every run leaves its table in `build/signoff/akamet/spec/table.md`. None comes from
-the model, which does not exist yet. The whole-circuit sweep at tt from the same run is plotted in
-`doc/sweep_tt.png`: the bit turns at code 511 and the decoded t_d peaks there at 71 steps.
+Every figure below comes from one run of `.ci/run` in a clean clone at commit bb591df on 2026-12-21, whose
+`signoff run signoff/akamet.toml` left its table in `build/signoff/akamet/spec/table.md`. The corners are tt (27 C,
+1.2 V), slow (ss, -40 C, 1.08 V, wcs passives) and fast (ff, 85 C, 1.32 V, bcs passives). akamet_core is the
+extracted layout wherever a bench uses it (core), and the TDC, bias and sequencer are schematics (sch). None comes
+from the model, which does not exist yet.
 
-| row | limit | worst (corner) | tt, slow, fast | status |
+| row | limit | tt | slow | fast | from | margin |
+|---|---|---|---|---|---|---|
+| inj_step_mean | 30 to 60 uV | 38.26 | 37.00 | 39.07 | core | 23% |
+| inj_step_max | at most 90 uV | 42.29 | 42.60 | 41.49 | core | 53% |
+| inj_monotonic | smallest step at least 0 uV | 34.86 | 32.16 | 32.77 | core | |
+| inj_span | at least 28 mV | 39.14 | 37.86 | 39.97 | core | 35% |
+| offset_sigma | at most 4 mV | 2.25 (30 samples) | | | core | 44% |
+| td_gain | at least 250 ps | 1084 | 1542 | 925 | core, sch | 270% |
+| noise | at least 300 uV | 360.6 | 307.4 | 445.2 | core | 2.5% at slow |
+| tdc_step | 30 to 70 ps | 41.03 | 58.98 | 35.58 | sch | 16% at slow |
+| tdc_range | at least 10 ns | 21.80 | 31.24 | 18.59 | sch | 86% |
+| bias_startup | at least 200 nA | 331.9 | 361.4 | 298.9 | sch | 49% |
+| function_typ | at most 1 code | 1 | | | core, sch | at the limit |
+| function | at most 1 code | 1 | 1 | 0 | core, sch | at the limit |
+| power | at most 15 uW | 7.92 | | | core, sch | 47% |
+| dac_headroom | at least 0 mV | 106.0 | 92.9 | 120.4 | core | |
+| carry_drift | at most 1 uV | 0.03 | 0.82 | 0.21 | core | 18% at slow |
+| polarity_skew | at most 0.04 tau | 0.013 | 0.007 | 0.003 | core | 68% |
+| polarity_spread | at most 0.035 tau, 30 samples | 0.100 (sample 18) | | | core | missed, pending |
+| core_balance | -200 to 200 uV | 49.4 | 70.7 | -2.5 | core | 65% |
+| bias_overshoot | at most 10% | 1.32 | 1.03 | 1.68 | sch | 83% |
+| tdc_restart | -1 to 1 step | 0 | 1 | 0 | sch | at the limit at slow |
+| tdc_monotonic | at least 0 steps | 0 | 0 | 0 | sch | at the limit |
+| tdc_jump | at most 2 steps | 2 | 2 | 2 | sch | at the limit |
+| tdc_settle | -8 to 8% | 6.88 | 6.55 | -3.69 | sch | 14% at tt |
+| tdc_reference | at most -0.5% | -2.36 | -1.03 | -4.80 | sch | |
+| tdc_freeze | at most 1 step | 0 | 0 | 0 | sch | |
+| tdc_load_margin | at least 0.25 ns | 0.95 | 1.20 | 1.02 | sch | |
+| sweep_jumps | at most 2 steps | 0 | 0 | 0 | core, sch | |
+
+Margin is the distance to the nearest limit over the three corners, as a fraction of that limit. The first thirteen
+rows are the specification's, the rest the project's own from the design reviews. The rows of the model, the logic
+bench and the flow have no bench yet and stand in the pending list. signoff labels every row "met on the schematic"
+because the TDC, bias and sequencer are schematics, and its notes name the cells that were simulated from SPICE
+netlists: akamet_core is not among them, so it was simulated from its extraction.
+
+Less than a tenth of margin is left in these rows:
+
+- noise at slow (307 uV at -40 C). The drawn core's node capacitance is about 60 fF, against about 52 fF on the
+  schematic, and the equalizer's channel noise, which adds to kT/C at 85 C, is small at -40 C. The bench prints
+  sqrt(2kT/C) from the measured LSB beside it (326 uV at slow).
+- tdc_monotonic, tdc_jump and tdc_restart sit at their integer limits. The starved fall and the unstarved rise of the
+  ring make neighbouring bins unequal (about 38 and 44 ps at tt), so a stop moved one step at a time reads 0 and 2
+  steps. In the recorded sweep in fifth steps the largest change is 1 step.
+- function and function_typ: t_d peaks one code from the turn at tt and slow, as the sweep's events lie one code
+  apart.
+
+The whole-circuit sweep at tt from the same run is plotted in `doc/sweep_tt.png`. The bit turns at code 513 (514 at
+slow, 511 at fast), next to the core's own balance of +49 uV.
+
+Power at tt with a 1 MHz event clock, from the same run (each block has its own supply source):
+
+| block | uW |
+|---|---|
+| akamet_seq | 0.71 |
+| akamet_core | 1.41 |
+| akamet_tdc | 4.14 |
+| akamet_bias | 1.66 |
+| total | 7.92 |
+
+Run time
+--------
+
+The CI run above took 25 minutes on 8 cores and 125 CPU minutes in all (user time of `.ci/run`). Each bench run is
+one ngspice thread. The table gives each run's minutes from its deck to its log's last line, with the 8 cores
+shared by up to twelve runs and another job, so the figures are wall-clock minutes of single-thread runs and
+overstate CPU time by about a sixth. signoff starts the core benches and the mismatch samples first.
+
+| bench | tt | slow | fast | sum |
 |---|---|---|---|---|
-| inj_step_mean | 30 to 60 uV | 41.08 (slow) | 41.08 to 42.01 | met on the schematic |
-| inj_step_max | at most 90 uV | 44.38 (fast) | 43.62 to 44.38 | met on the schematic |
-| inj_monotonic | smallest step >= 0 uV | 41.01 (slow) | 41.01 to 41.96 | met on the schematic |
-| inj_span | at least 28 mV | 42.03 (slow) | 42.03 to 42.98 | met on the schematic |
-| offset_sigma | at most 4 mV | 2.01 (tt) | 30 samples at tt | met on the schematic |
-| td_gain | at least 250 ps | 835 (fast) | 835 to 1326 | met on the schematic |
-| noise | at least 300 uV | 353 (slow) | tt 411, fast 511 | met on the schematic (estimate) |
-| tdc_step | 30 to 70 ps | 68.3 (slow) | tt 45.0, fast 34.2 | met on the schematic |
-| tdc_range | at least 10 ns | 17.2 (fast) | tt 22.6, slow 34.3 | met on the schematic |
-| bias_startup | at least 200 nA | 246 (slow) | tt 372, fast 526 | met on the schematic |
-| function_typ | at most 1 code | 0 (tt) | tt only | met on the schematic |
-| function | at most 1 code | 1 (slow) | tt 0, fast 0 | met on the schematic |
-| power | at most 15 uW | 11.5 (tt) | tt only | met on the schematic |
-| dac_headroom | at least 0 mV | 69.4 (slow) | 69.4 to 85.9 | met on the schematic |
-| carry_drift | at most 1 uV | 0.32 (slow) | 0.01 to 0.32 | met on the schematic |
-| polarity_skew | at most 0.04 tau | 0.018 (fast) | 0.008 to 0.018 | met on the schematic |
-| bias_overshoot | at most 10 % | 1.6 (slow) | 0.8 to 1.6 | met on the schematic |
-| tdc_restart | -1 to 1 step | 0 | 0 at every corner | met on the schematic |
-| tdc_monotonic | at least 0 steps | -1 (slow) | tt 0, fast 0 | missed at slow, pending |
-| tdc_jump | at most 2 steps | 3 (slow) | tt 1, fast 1 | missed at slow, pending |
+| offset (30 samples at tt) | 50.0 | | | 50.0 |
+| sweep | 11.9 | 12.2 | 10.4 | 34.5 |
+| tdc | 9.4 | 13.2 | 8.2 | 30.8 |
+| power | 13.5 | | | 13.5 |
+| resolve | 3.2 | 3.2 | 2.9 | 9.3 |
+| inject | 2.4 | 2.5 | 2.3 | 7.2 |
+| noise | 0.1 | 0.1 | 0.1 | 0.3 |
+| startup | under 0.1 | under 0.1 | under 0.1 | 0.1 |
 
-The rows of the model (trim_residual, graded_bias, model_match and the stretch rows), of the logic bench and of the
-flow have no bench yet and stand in the pending list. The first eight rows above belong to the extracted core once
-it is drawn, and hold the schematic until then. The rows from dac_headroom down are the project's own, from the
-design review.
-
-The injection array is measured one step per carry class rather than at all 1024 codes: the deck simulates the step
-of each of the ten carry classes near mid-scale, repeats one class at both ends of the span, and the measurement fails
-when that class moves by more than 1 uV or when the class steps do not add up to the span. In a linear capacitor
-network every step of a class is equal, so this stands for the full sweep on the schematic. The mismatch run of the
-array is still to come.
-
-The noise figure is an estimate from `.noise` at the equalized state, because ngspice has no periodic noise
-analysis and its devices are silent in transient. Its operating point converged only through ngspice's transient
-fallback, which signoff reports as a note.
-
-One event of the tt sweep (code 504) decodes to 3 steps where its neighbours give about 59: the TDC's output registers
-can load while a long carry still ripples through the lap counter. The same cause makes the lap-boundary rows miss at
-slow. It is listed as open.
+signoff/core.toml (DRC, LVS, extraction, the inject bench on the drawn core at three corners and its planted
+fault) took under 2 minutes of the 25.
 
 Design notes
 ------------
 
-The fixed MIM load on q and qb is 6 fF, not the 30 fF first planned. The latch gates, junctions and stop detectors
-already bring each node to about 52 fF at the inj instant (the value the LSB of 42 uV implies), which holds the noise
-and offset rows together. The latch pmos (5/0.4 um) is the better-matched device and carries more of the gain, and the
-nmos is 4/1 um.
+The fixed MIM load on q and qb is 6 fF, not the 30 fF first planned. The latch gates, junctions, stop detectors and
+wiring already bring each node to about 60 fF on the drawn core, which holds the noise and offset rows together. The
+latch pmos (5/0.4 um) is the better-matched device and carries more of the gain, and the nmos is 4/1 um.
 
 Each stop detector is a skewed inverter whose weak device returns to the other latch node rather than to a rail, so
 it draws no current while the latch is equalized and still swings fully. Stop is formed by a NOR whose pmos stacks
-stand in both orders, so ones and zeros see the same delay.
+stand in both orders, so ones and zeros see the same delay on the nominal core. Under mismatch the detectors' own
+thresholds still time ones and zeros differently, by up to 0.1 tau over the 30 samples, which is open.
 
-The ring is starved by one shared device on each rail, with a small share of the step, and frozen by a switch on
-each rail, so its starving gates never leave nbias and pbias. It runs on for 11 to 20 steps after stop before the
-rails are cut, which adds a fixed offset to every code. pbias sits near 0.07 V because its 150 nm by 40 um diode
-cannot carry its current, so the pmos starving device is fully on and nbias alone sets the starving.
+The reset node is not restored between events: the keeper's long diodes carry too little current to do so within a
+period, so mid after reset follows the previous event (0.507 V against 0.525 V at slow, 1 us apart). The memory
+bench measures the resulting shift of the balance after a one against after a zero (`make memory`, outside CI),
+and the model is to take it as a previous-bit term. On the drawn core it cannot find its operating point at ss,
+-40 C and 1.08 V, which is open.
+
+akamet_core is drawn by `layout/akamet_core.tcl` with the kit's Magic device generators and standard cells. The
+latch pairs stand common-centroid (dummy A B B A dummy) in a pmos and an nmos row, q and qb run as mirror images, the
+virtual-rail tracks face q and qb over equal lengths, and the MIM array is common-centroid with a ring of dummy
+units beside the latch. The extracted bridge capacitor is 45.55 fF against a target of 45.575 fF (0.14/256 of a
+unit), the core is 18160 um2, and `doc/core_layout.png` shows it.
 
 The sweep bench runs each event from the operating point with clk low for 40 ns rather than at 1 MHz, because the
-keeper holds the reset node and the output registers hold until the next falling edge, so the idle time would only
-cost simulation time. The power bench runs eight events at 1 MHz.
+output latches hold until the next falling edge, so the idle time would only cost simulation time. It reads every
+output at the capture edge and 0.3 ns either side of it, and the three readings must agree. The power bench runs
+eight events at 1 MHz.
 
 Ports
 -----
@@ -111,37 +166,49 @@ Ports
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
 | clk | in | event clock, high for reset, one event a period |
 | trim[9:0] | in | injection trim code, balance near 512 |
-| bit_q | out | resolved bit, registered |
+| bit_q | out | resolved bit |
 | phase[6:0] | out | frozen ring phase (fine code, 14 states) |
 | laps_a[5:0] | out | lap count of counter A |
 | laps_b[5:0] | out | lap count of counter B, half a lap later |
 | ovf | out | lap count reached 32 before stop |
 | done | out | outputs loaded for this event |
 
-The outputs are valid from the delayed stop (or overflow) until the next falling edge of clk. The fine code is
-14 x laps + phase position, where the lap count is taken from the counter whose clock edge lies farthest from the
-frozen phase (`meas/tdc.py` holds the reference decoder).
+The outputs are valid from done until the next falling edge of clk. The fine code is 14 x laps + phase position,
+where the lap count is taken from the counter whose clock edge lies farthest from the frozen phase (`meas/tdc.py`
+holds the reference decoder, which rejects a negative code and lap counts more than one lap apart). `akamet_rails`
+is the same macro with one supply pin for each block (vdd_seq, vdd_core, vdd_tdc, vdd_bias), used by the power
+bench.
 
 Tools
 -----
 
-The project needs `signoff`, the sign-off command of this workplace, together with xschem, ngspice 45 and the IHP
-SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy, scipy, pytest and matplotlib runs the measurement scripts.
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list.
+The project needs `signoff`, the sign-off command of this workplace, together with xschem, ngspice 45, Magic,
+netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 with numpy, scipy, pytest and matplotlib runs
+the measurement scripts. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list.
 
 Use
 ---
 
 On a fresh machine two commands do all the set-up:
 
-``
-make sweep     # netlists, then the whole circuit's code sweep at tt, and doc/sweep_tt.png
+```sh
+make sweep     # netlists and core layout, then the whole circuit's code sweep at tt, and doc/sweep_tt.png
 make test      # measurement scripts' tests
-``
+```
 
-`make signoff` runs every row at every corner (about 40 minutes on eight cores). While designing, one bench at one
-corner runs with `signoff sim signoff/akamet.toml BENCH --corner tt`.
+`make sweep` prints one line for each event as it goes and takes about 7 minutes. `.ci/run` runs the tests and
+`signoff run` on every configuration in `signoff/`. While designing, one bench at one corner runs with
+`signoff sim signoff/akamet.toml BENCH --corner tt`. The recorded runs outside CI are written up in
+`doc/records.rst` and `doc/mim_mismatch.rst`:
+
+| target | run |
+|---|---|
+| `make supply_step` | 5% supply step on the whole circuit at tt |
+| `make crossings` | each block's short bench at the six crossings of the ranges |
+| `make tdc_sweep` | TDC stop in fifth steps across the carry into lap 16, tt and slow |
+| `make memory` | imbalance left by the previous event, tt, slow and fast |
+| `make mim_mismatch` | 30 MIM-mismatch samples of the injection array, tt and fast |
 
 Layout of the tree
 ------------------
@@ -149,9 +216,11 @@ Layout of the tree
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells with symbols: latch, injection array, stop detectors, sequencer, TDC, bias |
-| spice/ | hand-written levels above them: akamet_core and akamet |
-| benches/ | ngspice decks, one for each bench of the specification table |
+| spice/ | hand-written levels above them: akamet_core, akamet and akamet_rails |
+| layout/ | the Magic script that draws akamet_core, and the script of its picture |
+| benches/ | ngspice decks, one for each bench |
 | meas/ | measurement scripts run after the decks |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations, the locked limits and the pending list |
+| records/ | configurations of the recorded runs outside CI |
 | tests/ | pytest tests, their inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, recorded runs, plots and the layout picture |
