@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 
 
@@ -11,3 +15,9 @@ def array_table(codes, weights, offset=-23e-3, before=2e-4):
 
 def binary(lsb=45e-6):
     return lsb * 2.0 ** np.arange(10)
+
+
+def run_in_empty_folder(module, folder, root):
+    """Runs a measurement module as signoff would, in a run folder without its files."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", module], cwd=root, env=environment, capture_output=True, text=True)

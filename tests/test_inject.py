@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +5,7 @@ import pytest
 
 from meas.inject import code_levels, injection_figures
 from meas.runio import MeasurementError, read_table
-from tests.arrays import array_table, binary
+from tests.arrays import array_table, binary, run_in_empty_folder
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -85,8 +82,6 @@ def test_garbled_file_fails():
 
 
 def test_missing_run_file_exits_nonzero(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "meas.inject"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_in_empty_folder("meas.inject", tmp_path, ROOT)
     assert result.returncode != 0
     assert "missing" in result.stderr

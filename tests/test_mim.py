@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +7,7 @@ from meas import mim_record
 from meas.inject import code_levels
 from meas.mim_steps import carry_class, mismatch_figures, sample_figures
 from meas.runio import MeasurementError
-from tests.arrays import array_table, binary
+from tests.arrays import array_table, binary, run_in_empty_folder
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -100,9 +97,7 @@ def test_garbled_sample_fails():
 
 
 def test_missing_run_file_exits_nonzero(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "meas.mim_steps"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_in_empty_folder("meas.mim_steps", tmp_path, ROOT)
     assert result.returncode != 0
     assert "missing" in result.stderr
 
