@@ -59,7 +59,14 @@ Polarity spread under mismatch
    0.013 tau. Each polarity is timed by its own pair of stop detectors, whose thresholds spread under mismatch.
    More strongly skewed detectors with larger strong devices (nmos 1.2/0.3 um, pmos 4.8/0.4 um, weak devices
    0.3/0.3 um), tried in a scratch deck of the schematic, reached 0.044 tau (sigma 0.018), and a second variant
-   0.048 tau. Neither meets the row, neither is built, and the row stays open.
+   0.048 tau. Switching mismatch on one device group at a time on the six worst samples gave a sigma of 0.029 tau
+   from the nor2b cells, 0.020 from the stop gate, 0.022 from the detectors and 0.006 from the latch, so the
+   spread comes from each polarity passing its own chain of small devices before the two meet at stop. A third
+   design joins both polarities at the first device: two 3/1 um nmos, each with its gate on one latch node and its
+   source on the other, pull one shared node that drives stop, and bit is read only after stop. Drawn and
+   extracted as an uncommitted change it gave 0.021 tau worst (sigma 0.008) over the 30 samples, with the inject,
+   resolve and noise rows met at the three corners (noise 306.5 uV at slow). It changes the plan's stop detector,
+   so it is not built until it has had its review, and the row stays open.
 
 akamet_tdc
 ----------
