@@ -227,8 +227,9 @@ sized. Cases B1 to B6 are its findings.
      - low
      - No circuit change. The documents are corrected and the shift is measured.
      - The memory bench runs two events through akamet_seq at 1 MHz and prints memory_uv, the shift of the
-       balance after a one against after a zero, at each corner (0.09, -7.49 and 0.34 uV at tt, slow and fast on the
-       schematic). The model takes it as a previous-bit term.
+       balance after a one against after a zero (``make memory``, outside CI): -0.61 and -0.79 uV at tt and fast on
+       the drawn core, and -7.49 uV at slow on the schematic, because at slow the bench finds no operating point on
+       the drawn core (open). The model is to take it as a previous-bit term.
    * - L7
      - The README's code fences had two backticks.
      - low

@@ -71,6 +71,14 @@ At tt one event froze with n6 mid-fall, and n6 crossed mid-rail twice after the 
 counter. The measurement takes the halt at the last ring crossing, so the figure overstates the lag there. It is
 not a row of the record.
 
+Memory of the previous event
+----------------------------
+
+``make memory`` runs two events through akamet_seq at 1 MHz and prints the shift of the balance after a one against
+after a zero (``signoff sim records/akamet_records.toml memory --corner tt,slow,fast``, about 3 CPU minutes a
+corner). On the drawn core it gives -0.61 uV at tt and -0.79 uV at fast. At slow its operating point fails, as at
+the slow crossings below, so slow has only the schematic's -7.49 uV.
+
 Crossings
 ---------
 
