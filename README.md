@@ -35,8 +35,9 @@ Status
 
 The whole circuit works on transistors at tt, slow and fast, with akamet_core drawn in Magic and simulated from its
 extracted netlist (capacitance only) in every bench that uses it. Every transistor row of the specification is met
-at the three corners and at the six crossings of the ranges. The real-number model, the control logic, its flow and
-the datasheet come next. Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
+at the three corners, and the short bench of every block meets its rows at the six crossings of the ranges
+(`doc/records.rst`). The project's own row on the polarity spread under mismatch is missed. The real-number model,
+the control logic, its flow and the datasheet come next. Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 Results
 -------
