@@ -111,7 +111,9 @@ Power at tt with a 1 MHz event clock, from the same run (each block has its own 
 Run time
 --------
 
-The CI run above took 25 minutes on 8 cores and 125 CPU minutes in all (user time of `.ci/run`). Each bench run is
+The CI run above took 25 minutes on 8 cores and 125 CPU minutes in all (user time of `.ci/run`), while another job
+shared the machine. A second clean-clone run at commit 6171bf9, alone on the machine, took 19.6 minutes and 106 CPU
+minutes, with the same figures and verdicts. Each bench run is
 one ngspice thread. The table gives each run's minutes from its deck to its log's last line, with the 8 cores
 shared by up to twelve runs and another job, so the figures are wall-clock minutes of single-thread runs and
 overstate CPU time by about a sixth. signoff starts the core benches and the mismatch samples first.
