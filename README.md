@@ -111,26 +111,26 @@ Power at tt with a 1 MHz event clock, from the same run (each block has its own 
 Run time
 --------
 
-The CI run above took 25 minutes on 8 cores and 125 CPU minutes in all (user time of `.ci/run`), while another job
-shared the machine. A second clean-clone run at commit 6171bf9, alone on the machine, took 19.6 minutes and 106 CPU
-minutes, with the same figures and verdicts. Each bench run is
-one ngspice thread. The table gives each run's minutes from its deck to its log's last line, with the 8 cores
-shared by up to twelve runs and another job, so the figures are wall-clock minutes of single-thread runs and
-overstate CPU time by about a sixth. signoff starts the core benches and the mismatch samples first.
+The figures above come from the run at bb591df. The last clean-clone run of `.ci/run`, at commit e1c248a (the same
+circuits and benches, with later changes to documents, tests and the pending list only), gave the same figures and
+verdicts and took 20.0 minutes on 8 cores, 107 CPU minutes in all (user time of `.ci/run`), alone on the machine.
+Each bench run is one ngspice thread. The table gives each run's minutes in that run, from its deck to its log's
+last line. With up to twelve runs sharing the 8 cores these are wall-clock minutes of single-thread runs, so they
+overstate CPU time somewhat. signoff starts the core benches and the mismatch samples first.
 
 | bench | tt | slow | fast | sum |
 |---|---|---|---|---|
-| offset (30 samples at tt) | 50.0 | | | 50.0 |
-| sweep | 11.9 | 12.2 | 10.4 | 34.5 |
-| tdc | 9.4 | 13.2 | 8.2 | 30.8 |
-| power | 13.5 | | | 13.5 |
-| resolve | 3.2 | 3.2 | 2.9 | 9.3 |
-| inject | 2.4 | 2.5 | 2.3 | 7.2 |
-| noise | 0.1 | 0.1 | 0.1 | 0.3 |
-| startup | under 0.1 | under 0.1 | under 0.1 | 0.1 |
+| sweep | 10.1 | 10.6 | 9.2 | 29.9 |
+| offset (30 samples at tt) | 27.9 | | | 27.9 |
+| tdc | 7.0 | 10.8 | 6.0 | 23.8 |
+| power | 12.4 | | | 12.4 |
+| resolve | 1.9 | 2.0 | 1.8 | 5.7 |
+| inject | 1.3 | 1.3 | 1.3 | 4.0 |
+| noise | under 0.1 | under 0.1 | under 0.1 | 0.1 |
+| startup | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 
 signoff/core.toml (DRC, LVS, extraction, the inject bench on the drawn core at three corners and its planted
-fault) took under 2 minutes of the 25.
+fault) took under 2 minutes of the 20.
 
 Design notes
 ------------
