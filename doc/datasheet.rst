@@ -70,7 +70,7 @@ Ports
      - 1.08 to 1.32 V
    * - clk
      - in
-     - event clock, high for reset, one event from each falling edge
+     - event clock, 1 MHz with clk high for half the period, high for reset, one event from each falling edge
    * - trim[9:0]
      - in
      - trim code, set up before the falling edge; code 512 injects nothing
@@ -131,6 +131,14 @@ resolves, stop halts the ring within one fine step, and five delay cells later t
 counts are latched (done rises). The outputs hold until the next falling edge, and akamet_ctrl samples them on the
 rising edge, half a period after the event began. trim must be stable from the rising edge before the event to
 the inj instant.
+
+The event clock is 1 MHz with clk high for half the period. The characteristics in this document hold at that
+clock only, and no faster clock is supported. The high phase must last until the equalizer has cleared the previous
+bit, and 50 ns (a 10 MHz clock) is too short at ss, -40 C and 1.08 V. One run of akamet_seq (schematic) with the
+extracted akamet_core at that corner, wcs passives and a 100 ns period, from a deck that is not among the benches,
+left q - qb at +10.6 to +16.8 mV after a one and -14.3 to -20.7 mV after a zero when the equalizer opened. That is
+far beyond the latch's thermal noise and most of the trim span, and every event at code 512 repeated the previous
+bit. The same wiring at 1 MHz left less than 1.5 uV.
 
 Operation
 ---------
@@ -262,12 +270,19 @@ wcs passives, and fast is ff, 85 C, 1.32 V with bcs passives. The event clock is
      - ps
      - 30 to 70
      - tdc, sch
-   * - TDC range, start to overflow
+   * - TDC range, longest t_d that decodes below overflow (448 fine steps)
+     - 18.38
+     - 26.42
+     - 15.94
+     - ns
+     - at least 10
+     - tdc, sch (448 times the fine step above)
+   * - TDC start to done on an event with no stop (the figure of row tdc_range)
      - 21.8
      - 31.2
      - 18.6
      - ns
-     - at least 10
+     -
      - tdc, sch
    * - TDC code held beyond t_d (overrun)
      - 137.6
@@ -344,6 +359,11 @@ The t_d of the transistors is measured from start rising to stop rising, so it h
 restore and of the stop detectors. That delay appears in Kf, which is about 37 V at tt (t_d = 3.6 tau at 1 V of
 imbalance), and it is the same for every event. The resolve bench adds 2 fF test capacitors to q and qb, which load
 each node by 2.75%, so its t_d gain is taken with a tau about 1.7% above the model bench's.
+
+The TDC's range is 448 fine steps, because code 448 is overflow, so a longer t_d reads as overflow. Row
+tdc_range of the sign-off judges the time from start to done on an event with no stop. That time is longer,
+because overflow halts the ring only once the carry after lap 32 has rippled into the sixth counter bit, and done
+follows the halt by the load delay.
 
 Imbalance budget
 ----------------

@@ -357,3 +357,22 @@ sized. Cases B1 to B6 are its findings.
      - low
      - None.
      - The startup bench at the five crossings in the crossing record.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - TDC range stated as start to done (21.8 ns at tt), not 448 steps (18.38 ns). No clock limit stated, though
+       10 MHz repeats bits at ss, -40 C, 1.08 V.
+     - medium
+     - 448-step range and 1 MHz clock stated.
+     - No bench.

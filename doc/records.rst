@@ -209,7 +209,7 @@ Every row of those benches is met at every crossing. The worst figure of each ro
      - ff_cold, ss_hot
    * - tdc_range
      - at least 10 ns
-     - 17.8 ns
+     - 15.5 ns (448 steps of 34.5 ps)
      - ff_cold
    * - bias_startup
      - at least 200 nA
@@ -235,6 +235,9 @@ Every row of those benches is met at every crossing. The worst figure of each ro
      - at least 0 steps
      - 0 steps
      - every crossing
+
+The TDC range is the longest t_d that decodes below overflow, 448 fine steps of the same run. The tdc bench's own
+figure for row tdc_range, the time from start to done on an event with no stop, is 17.8 ns at ff_cold.
 
 The noise at slow (307 uV, -40 C) and at ss_bcs (311 uV) keeps less than a tenth of margin, because the drawn
 core's node capacitance is about 60 fF against about 52 fF on the schematic. tdc_settle at ff_wcs, bias_startup at

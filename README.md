@@ -63,7 +63,7 @@ the kit's OpenROAD flow at the kit's Liberty corners (1.08 V and 125 C, 1.32 V a
 | td_gain | at least 250 ps | 1084 | 1542 | 925 | core, sch | 270% |
 | noise | at least 300 uV | 360.6 | 307.4 | 445.2 | core | 2.5% at slow |
 | tdc_step | 30 to 70 ps | 41.03 | 58.98 | 35.58 | sch | 16% at slow |
-| tdc_range | at least 10 ns | 21.80 | 31.24 | 18.59 | sch | 86% |
+| tdc_range | at least 10 ns | 21.80 / 18.38 | 31.24 / 26.42 | 18.59 / 15.94 | sch | 59% |
 | bias_startup | at least 200 nA | 331.9 | 361.4 | 298.9 | sch | 49% |
 | function_typ | at most 1 code | 1 | | | core, sch | at the limit |
 | function | at most 1 code | 1 | 1 | 0 | core, sch | at the limit |
@@ -103,13 +103,15 @@ the kit's OpenROAD flow at the kit's Liberty corners (1.08 V and 125 C, 1.32 V a
 | clean_alarms | none in 10^6 graded bits | 0 | 0 | 0 | model | |
 | temp_ramp_alarms | none from -40 to 85 C | 0 | 0 | 0 | model | |
 
-Margin is the distance to the nearest limit over the three corners, as a fraction of that limit. The first 26 rows
-are the specification's (the three stretch rows gate nothing), the rest the project's own from the design reviews
-and the model's disturbance cases. signoff labels every row "met on the schematic" because the TDC, bias and
-sequencer are schematics, and its notes name the cells that were simulated from SPICE netlists: akamet_core is not
-among them, so it was simulated from its extraction. The model's t_d agrees with the transistors within 0.1 ps
-because the model bench fits tau and one Kf for each polarity to the same 14 transistor events, and the log law
-holds across the span to that precision.
+Margin is the distance to the nearest limit over the three corners, as a fraction of that limit. The first figure of
+tdc_range is signoff's, the time from start to done on an event with no stop, which includes the carry after lap 32
+and the load delay. The second is the TDC's range, the longest t_d that decodes below overflow (448 fine steps of the
+same run), and the margin is taken from it. The first 26 rows are the specification's (the three stretch rows gate
+nothing), the rest the project's own from the design reviews and the model's disturbance cases. signoff labels every
+row "met on the schematic" because the TDC, bias and sequencer are schematics, and its notes name the cells that were
+simulated from SPICE netlists: akamet_core is not among them, so it was simulated from its extraction. The model's
+t_d agrees with the transistors within 0.1 ps because the model bench fits tau and one Kf for each polarity to the
+same 14 transistor events, and the log law holds across the span to that precision.
 
 Less than a tenth of margin is left in these rows:
 
@@ -207,7 +209,7 @@ Ports
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
-| clk | in | event clock, high for reset, one event a period |
+| clk | in | event clock, 1 MHz with clk high for half the period, high for reset, one event a period |
 | trim[9:0] | in | injection trim code, balance near 512 |
 | bit_q | out | resolved bit |
 | phase[6:0] | out | frozen ring phase (fine code, 14 states) |
@@ -216,11 +218,12 @@ Ports
 | ovf | out | lap count reached 32 before stop |
 | done | out | outputs loaded for this event |
 
-The outputs are valid from done until the next falling edge of clk. The fine code is 14 x laps + phase position,
-where the lap count is taken from the counter whose clock edge lies farthest from the frozen phase (`meas/tdc.py`
-holds the reference decoder, which rejects a negative code and lap counts more than one lap apart). `akamet_rails`
-is the same macro with one supply pin for each block (vdd_seq, vdd_core, vdd_tdc, vdd_bias), used by the power
-bench.
+The characteristics hold at that clock only. A 50 ns high phase (a 10 MHz clock) fails at ss, -40 C and 1.08 V,
+because the equalizer does not clear the previous bit and the next bit repeats it (datasheet, Timing). The outputs are
+valid from done until the next falling edge of clk. The fine code is 14 x laps + phase position, where the lap count
+is taken from the counter whose clock edge lies farthest from the frozen phase (`meas/tdc.py` holds the reference
+decoder, which rejects a negative code and lap counts more than one lap apart). `akamet_rails` is the same macro with
+one supply pin for each block (vdd_seq, vdd_core, vdd_tdc, vdd_bias), used by the power bench.
 
 Tools
 -----
