@@ -145,9 +145,9 @@ from `make power_corners`, and akamet_ctrl from the flow's power report at the k
 Run time
 --------
 
-The figures above come from the run at 5d135c6. The last clean-clone run of `.ci/run`, at commit b79b90e (the same
-circuits, benches and logic, with documents changed), gave the same figures and verdicts and took 21.1 minutes on 8
-cores, 126 CPU minutes in all (user and system time of `.ci/run`), alone on the machine. Both configurations start
+The figures above come from the run at 5d135c6. The last clean-clone run of `.ci/run`, at commit 5106c7e (the same
+circuits, benches and logic, with documents changed), gave the same figures and verdicts and took 18.8 minutes on 8
+cores, 113 CPU minutes in all (user and system time of `.ci/run`), alone on the machine. Both configurations start
 at once, each with 10 slots, so that the three corners of the model bench's planted fault run together. Each bench
 run is one ngspice thread, and the flow uses two cores. The table gives each run's minutes in that run, from its deck
 to its log's last line. With up to 14 runs sharing the 8 cores these are wall-clock minutes of single-thread runs,
@@ -156,23 +156,21 @@ corners last.
 
 | bench | tt | slow | fast | sum |
 |---|---|---|---|---|
-| sweep | 10.1 | 10.2 | 9.4 | 29.7 |
-| offset (30 samples at tt) | 27.7 | | | 27.7 |
-| tdc | 7.5 | 10.9 | 6.7 | 25.1 |
-| model | 5.1 | 5.3 | 5.3 | 15.6 |
-| power | 12.1 | | | 12.1 |
-| flow (two cores, no corner) | 6.2 | | | 6.2 |
-| resolve | 1.6 | 1.7 | 1.9 | 5.2 |
-| inject | 1.6 | 1.6 | 1.7 | 4.8 |
+| offset (30 samples at tt) | 28.9 | | | 28.9 |
+| sweep | 8.5 | 9.2 | 7.8 | 25.5 |
+| tdc | 7.0 | 9.0 | 6.1 | 22.1 |
+| model | 4.7 | 4.6 | 4.8 | 14.1 |
+| power | 10.1 | | | 10.1 |
+| flow (two cores, no corner) | 5.2 | | | 5.2 |
+| resolve | 1.8 | 1.7 | 1.6 | 5.1 |
+| inject | 1.5 | 1.7 | 1.6 | 4.8 |
 | logic (no corner) | 0.1 | | | 0.1 |
 | noise | under 0.1 | under 0.1 | under 0.1 | 0.1 |
 | startup | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 
-The spec rows of akamet took 16.0 minutes and its three planted faults 4.5 minutes after them, most of it the model
+The spec rows of akamet took 14.5 minutes and its three planted faults 3.7 minutes after them, most of it the model
 bench at three corners on the copy with the larger coupling capacitor. signoff/core.toml (DRC, LVS, extraction, the
-inject bench on the drawn core at three corners and its planted fault) ran beside it and took under 2 minutes. The
-clone stood outside the workplace's shared folder, so signoff reported its lock comparison as not applicable in
-both configurations.
+inject bench on the drawn core at three corners and its planted fault) ran beside it and took under 2 minutes.
 
 Design notes
 ------------
